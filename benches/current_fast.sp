@@ -1,0 +1,35 @@
+ameread current_fast: two warm-up reads, then ten all-'1' reads at 13.56 MHz
+.include build/bench/current_fast.sp
+.include benches/lib/fixture.sp
+.include cells/ameread_core.sp
+.include cells/ameread_path.sp
+.include cells/ameread.sp
+.include build/seq/ameread_seq.sp
+.option method=gear
+
+.control
+save v(xdut.a) v(xdut.b) v(xdut.c) v(xdut.xpath.len) v(xdut.xpath.csel) v(vcc) v(vcgsrc) v(repg)
+save v(xdut.cs) v(xdut.ms) v(xdut.pa0) v(xdut.pa1) v(xdut.pa2) v(xdut.pa3) v(xdut.pb0) v(xdut.pb1) v(xdut.pb2) v(xdut.pb3)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(exp0) v(exp1) v(exp2) v(exp3) v(exp4) v(exp5) v(exp6) v(exp7) v(rowinfo) v(colinfo)
+save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+save v(cg0) v(cg1) v(cg2) v(cg3) v(cg4) v(cg5) v(cg6) v(cg7) v(cg8) v(cg9) v(cg10) v(cg11) v(cg12) v(cg13) v(cg14) v(cg15)
+save i(vvcc) i(vvcg) i(vblp0) i(vblp1) i(vblp2) i(vblp3) i(vblp4) i(vblp5) i(vblp6) i(vblp7) i(vblp8) i(vblp9) i(vblp10) i(vblp11) i(vblp12) i(vblp13) i(vblp14) i(vblp15)
+tran 0.2n 975n
+rusage time
+set nreads = 12
+.include benches/lib/reads.ctl
+
+* average over the ten reads after the warm-up
+meas tran twarm when v(xdut.a)=$&half rise=2
+meas tran tlast when v(xdut.a)=$&half rise=12
+meas tran ivcc avg i(vvcc) from=$&twarm to=$&tlast
+meas tran ivcg avg i(vvcg) from=$&twarm to=$&tlast
+let i_avg_ua = abs(ivcc)*1e6
+let i_vcg_ua = abs(ivcg)*1e6
+let q_read_fc = abs(ivcc)*(tlast - twarm)/10*1e15
+echo "i_avg_ua = $&i_avg_ua"
+echo "i_vcg_ua = $&i_vcg_ua"
+echo "q_vcc_read_fc = $&q_read_fc"
+.endc
+.end

@@ -1,0 +1,71 @@
+* supplies, VCG through 1 kohm
+vvcc vcc 0 {vdd}
+vvddd vddd 0 {vdd}
+vtb tb 0 {vdd}
+vvcg vcgsrc 0 {vcg}
+rvcg vcgsrc vcg 1k
+vvwin vwinref 0 {vwin}
+rvwin vwinref 0 1meg
+
+* input drivers
+xdrv_clk clk clk_in tb 0 sg13g2_buf_2
+xdrv_rst rst_n rst_in tb 0 sg13g2_buf_2
+xdrv_rd rd rd_in tb 0 sg13g2_buf_2
+xdrv_row0 row0 row0_in tb 0 sg13g2_buf_2
+xdrv_row1 row1 row1_in tb 0 sg13g2_buf_2
+xdrv_row2 row2 row2_in tb 0 sg13g2_buf_2
+xdrv_row3 row3 row3_in tb 0 sg13g2_buf_2
+xdrv_col col col_in tb 0 sg13g2_buf_2
+xdrv_mode mode mode_in tb 0 sg13g2_buf_2
+
+xdut clk rst_n rd row0 row1 row2 row3 col mode vcg dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 sl0 sl1 blp0 blp1 blp2 blp3 blp4 blp5 blp6 blp7 blp8 blp9 blp10 blp11 blp12 blp13 blp14 blp15 vcc vddd 0 ameread
+
+* bit-line ports, positive from the array into the path
+vblp0 bl0 blp0 0
+vblp1 bl1 blp1 0
+vblp2 bl2 blp2 0
+vblp3 bl3 blp3 0
+vblp4 bl4 blp4 0
+vblp5 bl5 blp5 0
+vblp6 bl6 blp6 0
+vblp7 bl7 blp7 0
+vblp8 bl8 blp8 0
+vblp9 bl9 blp9 0
+vblp10 bl10 blp10 0
+vblp11 bl11 blp11 0
+vblp12 bl12 blp12 0
+vblp13 bl13 blp13 0
+vblp14 bl14 blp14 0
+vblp15 bl15 blp15 0
+
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 sl0 sl1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 dv1 dv0 0 ameread_array
+
+* each output drives a flop D input and 10 fF of wire
+xload0 q0 qn0 0 dout0 tb tb 0 sg13g2_dfrbp_1
+cload0 dout0 0 10f
+xload1 q1 qn1 0 dout1 tb tb 0 sg13g2_dfrbp_1
+cload1 dout1 0 10f
+xload2 q2 qn2 0 dout2 tb tb 0 sg13g2_dfrbp_1
+cload2 dout2 0 10f
+xload3 q3 qn3 0 dout3 tb tb 0 sg13g2_dfrbp_1
+cload3 dout3 0 10f
+xload4 q4 qn4 0 dout4 tb tb 0 sg13g2_dfrbp_1
+cload4 dout4 0 10f
+xload5 q5 qn5 0 dout5 tb tb 0 sg13g2_dfrbp_1
+cload5 dout5 0 10f
+xload6 q6 qn6 0 dout6 tb tb 0 sg13g2_dfrbp_1
+cload6 dout6 0 10f
+xload7 q7 qn7 0 dout7 tb tb 0 sg13g2_dfrbp_1
+cload7 dout7 0 10f
+
+* native threshold of the floating-gate device, 100 nA x W/L at Vds = 0.1 V
+* The loop holds the replica at the threshold current for the whole run, so the
+* stored shifts follow the corner and temperature of this run.
+irep 0 repd 230.77n
+vrepref repref 0 0.1
+erep repg 0 repd repref 1000
+xrep repd repg 0 0 sg13_lv_nmos w=0.3u l=0.13u
+
+* stored shifts: erased at VCG - vwin, programmed at VCG + vwin; sel swaps them
+bdv1 dv1 0 v = v(repg) - v(vcgsrc) + v(vwinref) - 2*v(vwinref)*v(sel)
+bdv0 dv0 0 v = v(repg) - v(vcgsrc) - v(vwinref) + 2*v(vwinref)*v(sel)

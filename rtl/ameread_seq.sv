@@ -1,0 +1,124 @@
+module ameread_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       rd,
+  input  logic [3:0] row,
+  input  logic       col,
+  input  logic       mode,
+  output logic       a,
+  output logic       b,
+  output logic       c,
+  output logic [3:0] pa,
+  output logic [3:0] pb,
+  output logic       cs,
+  output logic       ms
+);
+
+  localparam int FAST_STAGES = 6;
+  localparam int SLOW_STAGES = 10;
+  localparam int LOAD_STAGES = 20;
+  localparam int HOLD_STAGES = 4;
+
+  logic read_q;
+  logic read_rst_n;
+  logic clk_n;
+  logic req;
+  logic req_d;
+  logic load_clk;
+  logic rd_hold;
+  logic hold_rst_n;
+  logic [3:0] row_q;
+  logic col_q;
+  logic mode_q;
+
+  // read request
+  assign read_rst_n = rst_n & rd;
+
+  always_ff @(posedge clk or negedge read_rst_n)
+    if (!read_rst_n) read_q <= 1'b0;
+    else             read_q <= 1'b1;
+
+  // address capture
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      row_q  <= '0;
+      col_q  <= 1'b0;
+      mode_q <= 1'b0;
+    end else if (rd) begin
+      row_q  <= row;
+      col_q  <= col;
+      mode_q <= mode;
+    end
+
+  // phase generation
+  // read_q rises on the same clock edge that lowers clk_n. It is slower by the
+  // flop's clock-to-output delay, so req cannot glitch high at the first read.
+  (* keep *) sg13g2_inv_1  clk_inv  (.Y(clk_n), .A(clk));
+  (* keep *) sg13g2_and2_1 req_gate (.X(req), .A(read_q), .B(clk_n));
+
+  logic [FAST_STAGES:0] fast_line;
+  logic [SLOW_STAGES:0] slow_line;
+
+  assign fast_line[0] = req;
+  assign slow_line[0] = fast_line[FAST_STAGES];
+
+  for (genvar i = 0; i < FAST_STAGES; i++) begin : g_fast
+    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(fast_line[i+1]), .A(fast_line[i]));
+  end
+
+  for (genvar i = 0; i < SLOW_STAGES; i++) begin : g_slow
+    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(slow_line[i+1]), .A(slow_line[i]));
+  end
+
+  (* keep *) sg13g2_mux2_1 req_mux (
+    .X(req_d), .A0(slow_line[SLOW_STAGES]), .A1(fast_line[FAST_STAGES]), .S(ms)
+  );
+
+  (* keep *) sg13g2_nand2_2 a_gate (.Y(a), .A(req), .B(req_d));
+  (* keep *) sg13g2_nor2_2  b_gate (.Y(b), .A(req), .B(req_d));
+  (* keep *) sg13g2_nor2_2  c_gate (.Y(c), .A(req), .B(req_d));
+
+  // output register clock
+  // The outputs are loaded well after A rises and after the slow line has
+  // drained, so a change of ms cannot pass a stale level through req_mux.
+  logic [LOAD_STAGES:0] load_line;
+
+  assign load_line[0] = clk;
+  assign load_clk     = load_line[LOAD_STAGES];
+
+  for (genvar i = 0; i < LOAD_STAGES; i++) begin : g_load
+    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(load_line[i+1]), .A(load_line[i]));
+  end
+
+  // rd fall clears pa and pb only after A has risen
+  logic [HOLD_STAGES:0] hold_line;
+
+  assign hold_line[0] = rd;
+
+  for (genvar i = 0; i < HOLD_STAGES; i++) begin : g_hold
+    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(hold_line[i+1]), .A(hold_line[i]));
+  end
+
+  assign rd_hold    = rd | hold_line[HOLD_STAGES];
+  assign hold_rst_n = rst_n & rd_hold;
+
+  // predecode and outputs
+  always_ff @(posedge load_clk or negedge hold_rst_n)
+    if (!hold_rst_n) begin
+      pa <= '0;
+      pb <= '0;
+    end else begin
+      pa <= {4{read_q}} & (4'b0001 << row_q[1:0]);
+      pb <= {4{read_q}} & (4'b0001 << row_q[3:2]);
+    end
+
+  always_ff @(posedge load_clk or negedge rst_n)
+    if (!rst_n) begin
+      cs <= 1'b0;
+      ms <= 1'b0;
+    end else begin
+      cs <= col_q;
+      ms <= mode_q;
+    end
+
+endmodule

@@ -16,7 +16,7 @@ module ameread_seq (
 
   localparam int FAST_STAGES = 6;
   localparam int SLOW_STAGES = 10;
-  localparam int LOAD_STAGES = 20;
+  localparam int SETTLE_STAGES = 2;
   localparam int HOLD_STAGES = 4;
 
   logic read_q;
@@ -24,6 +24,8 @@ module ameread_seq (
   logic clk_n;
   logic req;
   logic req_d;
+  logic ms_n;
+  logic clk_settled_n;
   logic load_clk;
   logic rd_hold;
   logic hold_rst_n;
@@ -60,7 +62,10 @@ module ameread_seq (
   logic [SLOW_STAGES:0] slow_line;
 
   assign fast_line[0] = req;
-  assign slow_line[0] = fast_line[FAST_STAGES];
+
+  // the slow line runs only in low-power mode, to spare its edges in fast mode
+  (* keep *) sg13g2_inv_1  ms_inv    (.Y(ms_n), .A(ms));
+  (* keep *) sg13g2_and2_1 slow_gate (.X(slow_line[0]), .A(fast_line[FAST_STAGES]), .B(ms_n));
 
   for (genvar i = 0; i < FAST_STAGES; i++) begin : g_fast
     (* keep *) sg13g2_dlygate4sd3_1 stage (.X(fast_line[i+1]), .A(fast_line[i]));
@@ -79,16 +84,21 @@ module ameread_seq (
   (* keep *) sg13g2_nor2_2  c_gate (.Y(c), .A(req), .B(req_d));
 
   // output register clock
-  // The outputs are loaded well after A rises and after the slow line has
-  // drained, so a change of ms cannot pass a stale level through req_mux.
-  logic [LOAD_STAGES:0] load_line;
+  // The outputs load once both lines have drained after A rises, so a change of
+  // ms cannot pass a stale level through req_mux. The short settle line holds
+  // the load back past the capture flops when no read preceded this edge.
+  logic [SETTLE_STAGES:0] settle_line;
 
-  assign load_line[0] = clk;
-  assign load_clk     = load_line[LOAD_STAGES];
+  assign settle_line[0] = clk;
 
-  for (genvar i = 0; i < LOAD_STAGES; i++) begin : g_load
-    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(load_line[i+1]), .A(load_line[i]));
+  for (genvar i = 0; i < SETTLE_STAGES; i++) begin : g_settle
+    (* keep *) sg13g2_dlygate4sd3_1 stage (.X(settle_line[i+1]), .A(settle_line[i]));
   end
+
+  (* keep *) sg13g2_inv_1  settle_inv (.Y(clk_settled_n), .A(settle_line[SETTLE_STAGES]));
+  (* keep *) sg13g2_nor3_1 load_gate  (
+    .Y(load_clk), .A(clk_settled_n), .B(fast_line[FAST_STAGES]), .C(slow_line[SLOW_STAGES])
+  );
 
   // rd fall clears pa and pb only after A has risen
   logic [HOLD_STAGES:0] hold_line;

@@ -26,6 +26,10 @@ module sg13g2_nor2_2 (output Y, input A, B);
   assign #0.08 Y = !(A | B);
 endmodule
 
+module sg13g2_nor3_1 (output Y, input A, B, C);
+  assign #0.1 Y = !(A | B | C);
+endmodule
+
 module seq_tb;
 
   logic clk = 1'b0;

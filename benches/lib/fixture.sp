@@ -1,3 +1,9 @@
+* simulator options
+* rshunt ties every node to ground through 1e15 ohm. Without it Newton stalls at
+* xdut.xpath.lenb as the latches switch ("timestep too small"), next to the PSP
+* noise nodes that KLU reports as singular. It adds under 10 pA in all.
+.option method=gear klu noinit rshunt=1e15
+
 * supplies, VCG through 1 kohm
 vvcc vcc 0 {vdd}
 vvddd vddd 0 {vdd}
@@ -59,13 +65,13 @@ xload7 q7 qn7 0 dout7 tb tb 0 sg13g2_dfrbp_1
 cload7 dout7 0 10f
 
 * native threshold of the floating-gate device, 100 nA x W/L at Vds = 0.1 V
-* The loop holds the replica at the threshold current for the whole run, so the
-* stored shifts follow the corner and temperature of this run.
-irep 0 repd 230.77n
-vrepref repref 0 0.1
-erep repg 0 repd repref 1000
+* The control section sweeps vrepg before the transient and sets vvt0 to the
+* threshold it finds, so the stored shifts are constants during the transient.
+vrepd repd 0 0.1
+vrepg repg 0 0
 xrep repd repg 0 0 sg13_lv_nmos w=0.3u l=0.13u
+vvt0 vt0 0 0
 
 * stored shifts: erased at VCG - vwin, programmed at VCG + vwin; sel swaps them
-bdv1 dv1 0 v = v(repg) - v(vcgsrc) + v(vwinref) - 2*v(vwinref)*v(sel)
-bdv0 dv0 0 v = v(repg) - v(vcgsrc) - v(vwinref) + 2*v(vwinref)*v(sel)
+bdv1 dv1 0 v = v(vt0) - v(vcgsrc) + v(vwinref) - 2*v(vwinref)*v(sel)
+bdv0 dv0 0 v = v(vt0) - v(vcgsrc) - v(vwinref) + 2*v(vwinref)*v(sel)

@@ -1,10 +1,10 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-BENCHES := read access current_fast current_lp standby checkerboard read_lp
+BENCHES := read access current_fast current_lp standby read_lp checkerboard_1 checkerboard_2 checkerboard_3 checkerboard_4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views benches check test clean
+.PHONY: all views benches check check-parts test clean
 
 all: views
 	signoff sim signoff/ameread.toml read --corner tt
@@ -17,7 +17,10 @@ build/bench/%.sp build/bench/%.ctl: scripts/benchgen.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< $* $@
 
-check: check-reads
+check: check-reads check-parts
+
+check-parts:
+	tclsh tests/run_parts.tcl
 
 test: views check
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -10,7 +10,7 @@ ameread current_fast: two warm-up reads, then ten all-'1' reads at 13.56 MHz
 .include benches/lib/saves.ctl
 .include benches/lib/threshold.ctl
 .include build/bench/current_fast.ctl
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 1n
 .include benches/lib/cost.ctl
 .include benches/lib/reads.ctl
 

@@ -10,7 +10,7 @@ ameread current_lp: two warm-up reads, then ten all-'1' reads at 3.39 MHz
 .include benches/lib/saves.ctl
 .include benches/lib/threshold.ctl
 .include build/bench/current_lp.ctl
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 1n
 .include benches/lib/cost.ctl
 .include benches/lib/reads.ctl
 

@@ -10,7 +10,7 @@ ameread read: 8 bytes in fast mode, then 4 in low-power mode, from standby
 .include benches/lib/saves.ctl
 .include benches/lib/threshold.ctl
 .include build/bench/read.ctl
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 1n
 .include benches/lib/cost.ctl
 .include benches/lib/reads.ctl
 .endc

@@ -10,7 +10,7 @@ ameread standby: read-path leakage with the clock stopped high, then low
 .include benches/lib/saves.ctl
 .include benches/lib/threshold.ctl
 .include build/bench/standby.ctl
-tran 0.2n $&tstop 0 2n
+tran 0.2n $&tstop 0 1n
 .include benches/lib/cost.ctl
 .include benches/lib/reads.ctl
 

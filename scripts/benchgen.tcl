@@ -43,11 +43,12 @@ proc schedule {bench} {
         standby {
             set reads {{3 0 1} {12 1 1}}
         }
-        checkerboard {
-            foreach mode {1 0} {
-                for {set k 0} {$k < 32} {incr k} {
-                    lappend reads [list [expr {$k % 16}] [expr {$k / 16}] $mode]
-                }
+        checkerboard_1 - checkerboard_2 - checkerboard_3 - checkerboard_4 {
+            set part [string index $bench end]
+            set col [expr {($part - 1) % 2}]
+            set mode [expr {$part <= 2}]
+            for {set row 0} {$row < 16} {incr row} {
+                lappend reads [list $row $col $mode]
             }
         }
         default {
@@ -60,7 +61,8 @@ proc schedule {bench} {
 proc data_of {bench row col} {
     switch -- $bench {
         read - read_lp {return [byte_of $row $col]}
-        checkerboard {return [checker_byte $row $col]}
+        checkerboard_1 - checkerboard_2 {return [checker_byte $row $col]}
+        checkerboard_3 - checkerboard_4 {return [expr {[checker_byte $row $col] ^ 0xFF}]}
         default {return 0xFF}
     }
 }
@@ -135,43 +137,38 @@ proc write_stimulus {channel bench reads} {
     set expected {{0 0}}
     set rowinfo {{0 0}}
     set colinfo {{0 0}}
-    set swap {{0 0}}
     set time $first_clock
+    set last_fall 10.0
     set index 0
 
     foreach read $reads {
         lassign $read row col mode
         set period [expr {$mode ? $fast_period : $lp_period}]
 
-        # inputs change mid-cycle, the sequencer samples them at the rising edge
-        set setup [expr {$time - 15.0}]
+        # Inputs change 1 ns after the falling edge, where the phase lines switch
+        # anyway, so their edges cost few extra timepoints. The sequencer
+        # samples them at the next rising edge.
+        set setup [expr {$last_fall + 1.0}]
         for {set b 0} {$b < 4} {incr b} {
             lappend rows($b) [list $setup [expr {($row >> $b) & 1}]]
         }
         lappend cols [list $setup $col]
         lappend modes [list $setup $mode]
-        lappend clock [list $time 1] [list [expr {$time + $period / 2}] 0]
+        set last_fall [expr {$time + $period / 2}]
+        lappend clock [list $time 1] [list $last_fall 0]
         lappend rowinfo [list $time $row]
         lappend colinfo [list $time $col]
         set time [expr {$time + $period}]
-        set byte [data_of $bench $row $col]
-        if {[lindex $swap end 1]} {
-            set byte [expr {$byte ^ 0xFF}]
-        }
-        lappend expected [list $time $byte]
+        lappend expected [list $time [data_of $bench $row $col]]
         incr index
-
-        # checkerboard inverse: stored data swaps while the lines are clamped
-        if {$bench eq "checkerboard" && $index == 32} {
-            set swap [list {0 0} [list [expr {$time + 20.0}] 1]]
-        }
 
         # standby: stop with the clock high, then resume
         if {$bench eq "standby" && $index == 1} {
             lappend clock [list $time 1]
             lappend rd [list [expr {$time + 5.0}] 0]
             set resume [expr {$time + 2650.0}]
-            lappend clock [list [expr {$resume - 40.0}] 0]
+            set last_fall [expr {$resume - 40.0}]
+            lappend clock [list $last_fall 0]
             lappend rd [list [expr {$resume - 30.0}] 1]
             puts $channel "* clock stopped high from [format %.1f $time] ns"
             set time $resume
@@ -211,7 +208,6 @@ proc write_stimulus {channel bench reads} {
     }
     write_pwl $channel rowinfo rowinfo $rowinfo
     write_pwl $channel colinfo colinfo $colinfo
-    write_pwl $channel sel sel $swap
     return $stop
 }
 

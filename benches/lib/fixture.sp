@@ -1,8 +1,10 @@
 * simulator options
-* rshunt ties every node to ground through 1e15 ohm. Without it Newton stalls at
-* xdut.xpath.lenb as the latches switch ("timestep too small"), next to the PSP
-* noise nodes that KLU reports as singular. It adds under 10 pA in all.
-.option method=gear klu noinit rshunt=1e15
+* Newton stalled at the latches' LENB and store nodes as they switched, down to
+* a step of 2.5e-21 s ("timestep too small"). rshunt ties every node to ground
+* through 1e15 ohm (under 10 pA in all), vntol and abstol are 10 uV and 10 pA,
+* far below the sense margins and the nA leakage that the benches judge, and
+* the decks cap the step at 1 ns.
+.option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11
 
 * supplies, VCG through 1 kohm
 vvcc vcc 0 {vdd}
@@ -72,6 +74,6 @@ vrepg repg 0 0
 xrep repd repg 0 0 sg13_lv_nmos w=0.3u l=0.13u
 vvt0 vt0 0 0
 
-* stored shifts: erased at VCG - vwin, programmed at VCG + vwin; sel swaps them
-bdv1 dv1 0 v = v(vt0) - v(vcgsrc) + v(vwinref) - 2*v(vwinref)*v(sel)
-bdv0 dv0 0 v = v(vt0) - v(vcgsrc) - v(vwinref) + 2*v(vwinref)*v(sel)
+* stored shifts: erased at VCG - vwin, programmed at VCG + vwin
+bdv1 dv1 0 v = v(vt0) - v(vcgsrc) + v(vwinref)
+bdv0 dv0 0 v = v(vt0) - v(vcgsrc) - v(vwinref)

@@ -1,17 +1,0 @@
-ameread checkerboard: 32 bytes in fast mode, then the inverse in low-power mode
-.include build/bench/checkerboard.sp
-.include benches/lib/fixture.sp
-.include cells/ameread_core.sp
-.include cells/ameread_path.sp
-.include cells/ameread.sp
-.include build/seq/ameread_seq.sp
-
-.control
-.include benches/lib/saves.ctl
-.include benches/lib/threshold.ctl
-.include build/bench/checkerboard.ctl
-tran 0.2n $&tstop 0 2n
-.include benches/lib/cost.ctl
-.include benches/lib/reads.ctl
-.endc
-.end

@@ -1,10 +1,6 @@
 ameread access: all-'1' bytes in fast mode, 16 rows on every bit line
 .include build/bench/access.sp
-.include benches/lib/fixture.sp
-.include cells/ameread_core.sp
-.include cells/ameread_path.sp
-.include cells/ameread.sp
-.include build/seq/ameread_seq.sp
+.include benches/lib/circuit.sp
 
 .control
 .include benches/lib/saves.ctl

@@ -1,10 +1,6 @@
 ameread current_fast: two warm-up reads, then ten all-'1' reads at 13.56 MHz
 .include build/bench/current_fast.sp
-.include benches/lib/fixture.sp
-.include cells/ameread_core.sp
-.include cells/ameread_path.sp
-.include cells/ameread.sp
-.include build/seq/ameread_seq.sp
+.include benches/lib/circuit.sp
 
 .control
 .include benches/lib/saves.ctl

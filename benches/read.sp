@@ -1,10 +1,6 @@
 ameread read: 8 bytes in fast mode, then 4 in low-power mode, from standby
 .include build/bench/read.sp
-.include benches/lib/fixture.sp
-.include cells/ameread_core.sp
-.include cells/ameread_path.sp
-.include cells/ameread.sp
-.include build/seq/ameread_seq.sp
+.include benches/lib/circuit.sp
 
 .control
 .include benches/lib/saves.ctl

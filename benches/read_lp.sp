@@ -1,10 +1,6 @@
 ameread read_lp: 8 bytes in low-power mode
 .include build/bench/read_lp.sp
-.include benches/lib/fixture.sp
-.include cells/ameread_core.sp
-.include cells/ameread_path.sp
-.include cells/ameread.sp
-.include build/seq/ameread_seq.sp
+.include benches/lib/circuit.sp
 
 .control
 .include benches/lib/saves.ctl

@@ -1,10 +1,6 @@
 ameread standby: read-path leakage with the clock stopped high, then low
 .include build/bench/standby.sp
-.include benches/lib/fixture.sp
-.include cells/ameread_core.sp
-.include cells/ameread_path.sp
-.include cells/ameread.sp
-.include build/seq/ameread_seq.sp
+.include benches/lib/circuit.sp
 
 .control
 .include benches/lib/saves.ctl

@@ -29,10 +29,11 @@ proc write_deck {path part} {
     puts $deck ".include $::env(SIGNOFF_HEADER)"
     puts $deck ".include $::env(SIGNOFF_NETLIST)"
     puts $deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    foreach file [list build/bench/checkerboard_$part.sp benches/lib/fixture.sp \
-                      cells/ameread_core.sp cells/ameread_path.sp cells/ameread.sp \
-                      build/seq/ameread_seq.sp] {
-        puts $deck ".include $root/$file"
+    puts $deck ".include $root/build/bench/checkerboard_$part.sp"
+    foreach line [split [slurp $root/benches/lib/circuit.sp] \n] {
+        if {[regexp {^\.include (\S+)$} $line -> file]} {
+            puts $deck ".include $root/$file"
+        }
     }
     puts $deck "\n.control"
     foreach file [list benches/lib/saves.ctl benches/lib/threshold.ctl build/bench/checkerboard_$part.ctl] {

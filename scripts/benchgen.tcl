@@ -43,11 +43,20 @@ proc schedule {bench} {
         standby {
             set reads {{3 0 1} {12 1 1}}
         }
-        checkerboard_1 - checkerboard_2 - checkerboard_3 - checkerboard_4 {
+        checkerboard_1 - checkerboard_2 - checkerboard_3 - checkerboard_4 -
+        checkerboard_5 - checkerboard_6 {
+            # fast mode reads a column in one part, low-power mode in two
             set part [string index $bench end]
-            set col [expr {($part - 1) % 2}]
-            set mode [expr {$part <= 2}]
-            for {set row 0} {$row < 16} {incr row} {
+            if {$part <= 2} {
+                set col [expr {$part - 1}]
+                set rows {0 16}
+                set mode 1
+            } else {
+                set col [expr {($part - 3) / 2}]
+                set rows [expr {($part - 3) % 2 ? {8 16} : {0 8}}]
+                set mode 0
+            }
+            for {set row [lindex $rows 0]} {$row < [lindex $rows 1]} {incr row} {
                 lappend reads [list $row $col $mode]
             }
         }
@@ -62,7 +71,9 @@ proc data_of {bench row col} {
     switch -- $bench {
         read - read_lp {return [byte_of $row $col]}
         checkerboard_1 - checkerboard_2 {return [checker_byte $row $col]}
-        checkerboard_3 - checkerboard_4 {return [expr {[checker_byte $row $col] ^ 0xFF}]}
+        checkerboard_3 - checkerboard_4 - checkerboard_5 - checkerboard_6 {
+            return [expr {[checker_byte $row $col] ^ 0xFF}]
+        }
         default {return 0xFF}
     }
 }

@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/checkerboard.tcl run
 #        tclsh scripts/checkerboard.tcl sum LOG...
-# The checkerboard's 64 reads take four separate ngspice runs of 16 reads
-# each, two at a time, so that no run passes 10 minutes of one thread. Each
-# part starts from standby like the other whole-circuit benches. The bit
-# counts and the CPU time of the parts are added.
+# The checkerboard's 64 reads take six separate ngspice runs, two at a time,
+# so that no run passes 10 minutes of one thread: each column's 16 fast reads
+# in one run and its 16 low-power reads in two. Each part starts from standby
+# like the other whole-circuit benches. The bit counts and the CPU time of the
+# parts are added.
 
-set parts {1 2 3 4}
+set parts {1 2 3 4 5 6}
 set together 2
 
 proc fail {message} {

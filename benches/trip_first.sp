@@ -8,119 +8,140 @@ vhalf half 0 {vdd/2}
 vvcg vcgsrc 0 {vcg}
 rvcg vcgsrc vcg 1k
 
-* rd and mode change at 5 ns, b falls 36 ns later and a 1 ns after b
-vrdon rdon 0 {vdd}
-vrdstep rdstep 0 pwl(0 0 5n 0 5.2n {vdd})
-vmsf msf 0 {vdd}
-vmsl msl 0 0
-vmsup msup 0 pwl(0 0 5n 0 5.2n {vdd})
-vmsdown msdown 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
+* rd rises at 5 ns and the mode changes at 9 ns. b and c fall 36 ns after rd in a fast first read,
+* 29 ns after ms in a change to fast, and 141 ns after either in low-power mode, where the clock
+* runs at a quarter of the rate. the cases differ only in these sources, altered between the runs.
+vrd rd 0 pwl(0 0 5n 0 5.2n {vdd})
+vms ms 0 pwl(0 {vdd} 9n {vdd} 9.2n {vdd})
 va a 0 pwl(0 {vdd} 42n {vdd} 42.2n 0)
 vb b 0 pwl(0 {vdd} 41n {vdd} 41.2n 0)
 vc c 0 pwl(0 {vdd} 41n {vdd} 41.2n 0)
 
-* sense node ramp through the read
-vsn sn0 0 pwl(0 0 42n 0 72n 0.4)
+* core with the trip reference, sense nodes and bit lines at ground
+xcore a b c rd 0 ms vcg sl0 sl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 so0 so1 so2 so3 so4 so5 so6 so7 len lenb csel cselb vcc 0 ameread_core
 
-* cores, one for each case
-xcore_first a b c rdstep 0 msf vcg sl0_first sl1_first 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sn0 0 0 0 0 0 0 0 so0_first so1_first so2_first so3_first so4_first so5_first so6_first so7_first len_first lenb_first csel_first cselb_first vcc 0 ameread_core
-xlatch_first so0_first len_first lenb_first dout_first vcc 0 ameread_latch
-cdout_first dout_first 0 10f
+* probe inverters
+* each trip is read from a probe inverter whose pbias is held at the level that the core's pbias
+* had as b fell. a ramp on sn at a bit line's slope cannot show it, because so's delay puts the
+* crossing 100 mV or more past the trip, where n4's current alone sets it whatever pbias is.
+vsn sn 0 0
+vfast fast 0 {vdd}
+vlow low 0 0
 
-xcore_fast a b c rdon 0 msf vcg sl0_fast sl1_fast 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sn0 0 0 0 0 0 0 0 so0_fast so1_fast so2_fast so3_fast so4_fast so5_fast so6_fast so7_fast len_fast lenb_fast csel_fast cselb_fast vcc 0 ameread_core
-xlatch_fast so0_fast len_fast lenb_fast dout_fast vcc 0 ameread_latch
-cdout_fast dout_fast 0 10f
+vpb_settledfast pb_settledfast 0 0
+xprobe_settledfast sn so_settledfast pb_settledfast vcc fast low vcc 0 ameread_sense
+xlatch_settledfast so_settledfast vcc 0 dout_settledfast vcc 0 ameread_latch
+cdout_settledfast dout_settledfast 0 10f
 
-xcore_tofast a b c rdon 0 msup vcg sl0_tofast sl1_tofast 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sn0 0 0 0 0 0 0 0 so0_tofast so1_tofast so2_tofast so3_tofast so4_tofast so5_tofast so6_tofast so7_tofast len_tofast lenb_tofast csel_tofast cselb_tofast vcc 0 ameread_core
-xlatch_tofast so0_tofast len_tofast lenb_tofast dout_tofast vcc 0 ameread_latch
+vpb_firstfast pb_firstfast 0 0
+xprobe_firstfast sn so_firstfast pb_firstfast vcc fast low vcc 0 ameread_sense
+xlatch_firstfast so_firstfast vcc 0 dout_firstfast vcc 0 ameread_latch
+cdout_firstfast dout_firstfast 0 10f
+
+vpb_tofast pb_tofast 0 0
+xprobe_tofast sn so_tofast pb_tofast vcc fast low vcc 0 ameread_sense
+xlatch_tofast so_tofast vcc 0 dout_tofast vcc 0 ameread_latch
 cdout_tofast dout_tofast 0 10f
 
-xcore_tolp a b c rdon 0 msdown vcg sl0_tolp sl1_tolp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sn0 0 0 0 0 0 0 0 so0_tolp so1_tolp so2_tolp so3_tolp so4_tolp so5_tolp so6_tolp so7_tolp len_tolp lenb_tolp csel_tolp cselb_tolp vcc 0 ameread_core
-xlatch_tolp so0_tolp len_tolp lenb_tolp dout_tolp vcc 0 ameread_latch
-cdout_tolp dout_tolp 0 10f
+vpb_settledlp pb_settledlp 0 0
+xprobe_settledlp sn so_settledlp pb_settledlp vcc low fast vcc 0 ameread_sense
+xlatch_settledlp so_settledlp vcc 0 dout_settledlp vcc 0 ameread_latch
+cdout_settledlp dout_settledlp 0 10f
 
-xcore_lp a b c rdon 0 msl vcg sl0_lp sl1_lp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sn0 0 0 0 0 0 0 0 so0_lp so1_lp so2_lp so3_lp so4_lp so5_lp so6_lp so7_lp len_lp lenb_lp csel_lp cselb_lp vcc 0 ameread_core
-xlatch_lp so0_lp len_lp lenb_lp dout_lp vcc 0 ameread_latch
-cdout_lp dout_lp 0 10f
-
-xcore_firstlp a b c rdstep 0 msl vcg sl0_firstlp sl1_firstlp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ sn0 0 0 0 0 0 0 0 so0_firstlp so1_firstlp so2_firstlp so3_firstlp so4_firstlp so5_firstlp so6_firstlp so7_firstlp len_firstlp lenb_firstlp csel_firstlp cselb_firstlp vcc 0 ameread_core
-xlatch_firstlp so0_firstlp len_firstlp lenb_firstlp dout_firstlp vcc 0 ameread_latch
+vpb_firstlp pb_firstlp 0 0
+xprobe_firstlp sn so_firstlp pb_firstlp vcc low fast vcc 0 ameread_sense
+xlatch_firstlp so_firstlp vcc 0 dout_firstlp vcc 0 ameread_latch
 cdout_firstlp dout_firstlp 0 10f
 
-.control
-save v(sn0) v(half) v(so0_first) v(so0_fast) v(so0_tofast) v(so0_tolp) v(so0_lp) v(so0_firstlp)
-+ v(xcore_first.pbias) v(xcore_fast.pbias) v(xcore_tofast.pbias) v(xcore_tolp.pbias) v(xcore_lp.pbias) v(xcore_firstlp.pbias)
-tran 50p 200n
-let vhalf = v(half)[0]
-let pbias_error_first = v(xcore_first.pbias) - v(xcore_fast.pbias)
-let pbias_error_tofast = v(xcore_tofast.pbias) - v(xcore_fast.pbias)
-let pbias_error_tolp = v(xcore_tolp.pbias) - v(xcore_lp.pbias)
-let pbias_error_firstlp = v(xcore_firstlp.pbias) - v(xcore_lp.pbias)
+vpb_tolp pb_tolp 0 0
+xprobe_tolp sn so_tolp pb_tolp vcc low fast vcc 0 ameread_sense
+xlatch_tolp so_tolp vcc 0 dout_tolp vcc 0 ameread_latch
+cdout_tolp dout_tolp 0 10f
 
-* trip seen in each read
-meas tran t_first when v(so0_first)=$&vhalf fall=1
-meas tran t_fast when v(so0_fast)=$&vhalf fall=1
-meas tran t_tofast when v(so0_tofast)=$&vhalf fall=1
-meas tran t_tolp when v(so0_tolp)=$&vhalf fall=1
-meas tran t_lp when v(so0_lp)=$&vhalf fall=1
-meas tran t_firstlp when v(so0_firstlp)=$&vhalf fall=1
-meas tran sn_first find v(sn0) at=$&t_first
-meas tran sn_fast find v(sn0) at=$&t_fast
-meas tran sn_tofast find v(sn0) at=$&t_tofast
-meas tran sn_tolp find v(sn0) at=$&t_tolp
-meas tran sn_lp find v(sn0) at=$&t_lp
-meas tran sn_firstlp find v(sn0) at=$&t_firstlp
-meas tran pa_first find pbias_error_first at=42n
-meas tran pa_tofast find pbias_error_tofast at=42n
-meas tran pa_tolp find pbias_error_tolp at=42n
-meas tran pa_firstlp find pbias_error_firstlp at=42n
-meas tran pe_first find pbias_error_first at=$&t_first
-meas tran pe_tofast find pbias_error_tofast at=$&t_tofast
-meas tran pe_tolp find pbias_error_tolp at=$&t_tolp
-meas tran pe_firstlp find pbias_error_firstlp at=$&t_firstlp
+.control
+save v(xcore.pbias) v(half) v(so_settledfast) v(so_firstfast) v(so_tofast) v(so_settledlp) v(so_firstlp) v(so_tolp)
+
+* first read after rd rises, fast mode
+tran 0.1n 41n 0 0.5n
+meas tran pb_first_fast find v(xcore.pbias) at=41n
+set pb_first_fast = "$&pb_first_fast"
+let level = v(half)[0]
+set vhalf = "$&level"
+let level = 2*v(half)[0]
+set vfull = "$&level"
+
+* first read after rd rises, low-power mode
+alter @vms[pwl] = [ 0 0 9n 0 9.2n 0 ]
+alter @va[pwl] = [ 0 $vfull 151n $vfull 151.2n 0 ]
+alter @vb[pwl] = [ 0 $vfull 150n $vfull 150.2n 0 ]
+alter @vc[pwl] = [ 0 $vfull 150n $vfull 150.2n 0 ]
+tran 0.1n 146n 0 0.5n
+meas tran pb_first_lp find v(xcore.pbias) at=146n
+set pb_first_lp = "$&pb_first_lp"
+
+* first read after a change to fast mode
+alter @vrd[pwl] = [ 0 $vfull 5n $vfull 5.2n $vfull ]
+alter @vms[pwl] = [ 0 0 9n 0 9.2n $vfull ]
+alter @va[pwl] = [ 0 $vfull 39n $vfull 39.2n 0 ]
+alter @vb[pwl] = [ 0 $vfull 38n $vfull 38.2n 0 ]
+alter @vc[pwl] = [ 0 $vfull 38n $vfull 38.2n 0 ]
+tran 0.1n 38n 0 0.5n
+meas tran pb_tofast find v(xcore.pbias) at=38n
+set pb_tofast = "$&pb_tofast"
+let pb_start = v(xcore.pbias)[0]
+set pb_settled_lp = "$&pb_start"
+
+* first read after a change to low-power mode
+alter @vms[pwl] = [ 0 $vfull 9n $vfull 9.2n 0 ]
+alter @va[pwl] = [ 0 $vfull 151n $vfull 151.2n 0 ]
+alter @vb[pwl] = [ 0 $vfull 150n $vfull 150.2n 0 ]
+alter @vc[pwl] = [ 0 $vfull 150n $vfull 150.2n 0 ]
+tran 0.1n 150n 0 0.5n
+meas tran pb_tolp find v(xcore.pbias) at=150n
+set pb_tolp = "$&pb_tolp"
+let pb_start = v(xcore.pbias)[0]
+set pb_settled_fast = "$&pb_start"
+
+* trips of the probes
+alter vpb_settledfast dc = $pb_settled_fast
+alter vpb_firstfast dc = $pb_first_fast
+alter vpb_tofast dc = $pb_tofast
+alter vpb_settledlp dc = $pb_settled_lp
+alter vpb_firstlp dc = $pb_first_lp
+alter vpb_tolp dc = $pb_tolp
+dc vsn 0 0.6 2m
+meas dc trip_settled_fast when v(so_settledfast)=$vhalf fall=1
+meas dc trip_first_fast when v(so_firstfast)=$vhalf fall=1
+meas dc trip_tofast when v(so_tofast)=$vhalf fall=1
+meas dc trip_settled_lp when v(so_settledlp)=$vhalf fall=1
+meas dc trip_first_lp when v(so_firstlp)=$vhalf fall=1
+meas dc trip_tolp when v(so_tolp)=$vhalf fall=1
 
 * figures
-let vtrip_first_fast_mv = sn_first*1000
-let vtrip_settled_fast_mv = sn_fast*1000
-let vtrip_first_error_fast_mv = (sn_first - sn_fast)*1000
-let pbias_first_error_fast_mv = pe_first*1000
-let vtrip_first_lp_mv = sn_firstlp*1000
-let vtrip_settled_lp_mv = sn_lp*1000
-let vtrip_first_error_lp_mv = (sn_firstlp - sn_lp)*1000
-let pbias_first_error_lp_mv = pe_firstlp*1000
-let vtrip_tofast_mv = sn_tofast*1000
-let vtrip_tofast_error_mv = (sn_tofast - sn_fast)*1000
-let pbias_tofast_error_mv = pe_tofast*1000
-let vtrip_tolp_mv = sn_tolp*1000
-let vtrip_tolp_error_mv = (sn_tolp - sn_lp)*1000
-let pbias_tolp_error_mv = pe_tolp*1000
-let pbias_a_error_fast_mv = pa_first*1000
-let pbias_a_error_lp_mv = pa_firstlp*1000
-let pbias_a_tofast_error_mv = pa_tofast*1000
-let pbias_a_tolp_error_mv = pa_tolp*1000
-echo "pbias_a_error_fast_mv = $&pbias_a_error_fast_mv"
-echo "pbias_a_error_lp_mv = $&pbias_a_error_lp_mv"
-echo "pbias_a_tofast_error_mv = $&pbias_a_tofast_error_mv"
-echo "pbias_a_tolp_error_mv = $&pbias_a_tolp_error_mv"
+let vtrip_first_fast_mv = trip_first_fast*1000
+let vtrip_first_lp_mv = trip_first_lp*1000
+let vtrip_tofast_mv = trip_tofast*1000
+let vtrip_tolp_mv = trip_tolp*1000
+let vtrip_first_gap_mv = vtrip_first_lp_mv - vtrip_first_fast_mv
+let vtrip_change_gap_mv = vtrip_tolp_mv - vtrip_tofast_mv
+let vtrip_settled_fast_mv = trip_settled_fast*1000
+let vtrip_settled_lp_mv = trip_settled_lp*1000
+let pbias_first_fast_error_mv = ($pb_first_fast - $pb_settled_fast)*1000
+let pbias_first_lp_error_mv = ($pb_first_lp - $pb_settled_lp)*1000
+let pbias_tofast_error_mv = ($pb_tofast - $pb_settled_fast)*1000
+let pbias_tolp_error_mv = ($pb_tolp - $pb_settled_lp)*1000
 echo "vtrip_first_fast_mv = $&vtrip_first_fast_mv"
-echo "vtrip_settled_fast_mv = $&vtrip_settled_fast_mv"
-echo "vtrip_first_error_fast_mv = $&vtrip_first_error_fast_mv"
-echo "pbias_first_error_fast_mv = $&pbias_first_error_fast_mv"
 echo "vtrip_first_lp_mv = $&vtrip_first_lp_mv"
-echo "vtrip_settled_lp_mv = $&vtrip_settled_lp_mv"
-echo "vtrip_first_error_lp_mv = $&vtrip_first_error_lp_mv"
-echo "pbias_first_error_lp_mv = $&pbias_first_error_lp_mv"
 echo "vtrip_tofast_mv = $&vtrip_tofast_mv"
-echo "vtrip_tofast_error_mv = $&vtrip_tofast_error_mv"
-echo "pbias_tofast_error_mv = $&pbias_tofast_error_mv"
 echo "vtrip_tolp_mv = $&vtrip_tolp_mv"
-echo "vtrip_tolp_error_mv = $&vtrip_tolp_error_mv"
+echo "vtrip_first_gap_mv = $&vtrip_first_gap_mv"
+echo "vtrip_change_gap_mv = $&vtrip_change_gap_mv"
+echo "vtrip_settled_fast_mv = $&vtrip_settled_fast_mv"
+echo "vtrip_settled_lp_mv = $&vtrip_settled_lp_mv"
+echo "pbias_first_fast_error_mv = $&pbias_first_fast_error_mv"
+echo "pbias_first_lp_error_mv = $&pbias_first_lp_error_mv"
+echo "pbias_tofast_error_mv = $&pbias_tofast_error_mv"
 echo "pbias_tolp_error_mv = $&pbias_tolp_error_mv"
 
 * schedstat holds the cpu time of this process in ns

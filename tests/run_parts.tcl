@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set case_dir [file join $root tests cases parts]
-set script [file join $root scripts checkerboard.tcl]
+set script [file join $root scripts wholerun.tcl]
 
 # logs given to the sum, then the figures it must print or the error it must give
 set cases {
@@ -11,7 +11,7 @@ set cases {
     reordered {{p4 p3 p2 p1} pass {parts 4 bits_ok 503 cpu_s 1531.5 cpu_s_part_max 512.0 timepoints 18100}}
     worst_last {{p1 p3} pass {parts 2 bits_ok 256 cpu_s 782.5 cpu_s_part_max 512.0 timepoints 9001}}
     worst_first {{p3 p1} pass {parts 2 bits_ok 256 cpu_s 782.5 cpu_s_part_max 512.0 timepoints 9001}}
-    aborted {{p1 aborted} fail "Timestep too small"}
+    aborted {{p1 aborted} fail "aborted.log did not finish cleanly"}
     garbled {{p1 garbled} fail "bits_ok = 12x is not a number"}
     no_bits {{p1 nobits} fail "no bits_ok"}
     twice {{p1 twice} fail "bits_ok is printed twice"}
@@ -19,7 +19,70 @@ set cases {
     no_logs {{} fail "no part logs"}
 }
 
+# logs given to the verdict, and the verdict each must get
+set verdicts {
+    p1 clean
+    aborted stalled
+    measure_error failed
+    killed failed
+    absent failed
+}
+
 set unexpected 0
+foreach {log expected} $verdicts {
+    set got [exec tclsh $script verdict [file join $case_dir $log.log]]
+    if {$got eq $expected} {
+        puts "pass  verdict $log: $got"
+    } else {
+        puts "FAIL  verdict $log: $got, expected $expected"
+        incr unexpected
+    }
+}
+
+# outcomes of successive runs of one part, and the result with its number of attempts
+set retries {
+    first_clean {clean} {clean 1}
+    one_stall {stall clean} {clean 2}
+    two_stalls {stall stall clean} {clean 3}
+    three_stalls {stall stall stall} {stalled 3}
+    measure_error {measure clean} {failed 1}
+}
+
+set work [file join $root build tests parts]
+set saved_path $env(PATH)
+foreach {name outcomes expected} $retries {
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file {header.spice cells.spice} {
+        close [open [file join $folder $file] w]
+    }
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set env(FAKE_OUTCOMES) $outcomes
+    set env(PATH) "[file join $case_dir bin]:$saved_path"
+    set here [pwd]
+    cd $root
+    catch {exec tclsh $script part access {}} message
+    cd $here
+    set env(PATH) $saved_path
+    set result_file [file join $folder access result]
+    set got [expr {[file exists $result_file] ? [lrange [string trim [exec cat $result_file]] 0 1] : "none: $message"}]
+    set caps {}
+    foreach deck [lsort [glob -nocomplain [file join $folder access attempt*.sp]]] {
+        regexp -line {^tran \S+ \S+ 0 (\S+)$} [exec cat $deck] -> cap
+        set option [regexp -inline -line {^option .*$} [exec cat $deck]]
+        lappend caps [string trim "$cap $option"]
+    }
+    if {$got eq $expected} {
+        puts "pass  retry $name: $got, step caps $caps"
+    } else {
+        puts "FAIL  retry $name: $got, expected $expected"
+        incr unexpected
+    }
+}
+
 foreach {name case} $cases {
     lassign $case logs kind expected
     set paths {}
@@ -69,5 +132,5 @@ foreach {name case} $cases {
     }
 }
 
-puts "checkerboard.tcl sum: [expr {[llength $cases] / 2}] cases, $unexpected unexpected"
+puts "wholerun.tcl: [expr {([llength $cases] + [llength $verdicts]) / 2 + [llength $retries] / 3}] cases, $unexpected unexpected"
 exit [expr {$unexpected > 0}]

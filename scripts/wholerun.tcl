@@ -203,9 +203,10 @@ proc run {bench} {
         }
     }
 
-    # every part must end clean
+    # every part must end clean; the cpu time counts every attempt
     set logs {}
     set tries 0
+    set cpu_all 0.0
     foreach file $results {
         lassign [slurp $file] result number log
         if {$result ne "clean"} {
@@ -213,6 +214,11 @@ proc run {bench} {
         }
         incr tries $number
         lappend logs $log
+        foreach attempt [glob [file join [file dirname $file] attempt*.log]] {
+            if {[regexp -line {^cpu_s = (\S+)$} [slurp $attempt] -> cpu] && [string is double -strict $cpu]} {
+                set cpu_all [expr {$cpu_all + $cpu}]
+            }
+        }
     }
 
     if {[llength $parts] > 1} {
@@ -221,6 +227,7 @@ proc run {bench} {
         puts -nonewline [slurp [lindex $logs 0]]
     }
     puts "attempts = $tries"
+    puts "cpu_s_attempts = [format %.1f $cpu_all]"
 }
 
 switch -- [lindex $argv 0] {

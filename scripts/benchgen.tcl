@@ -22,11 +22,16 @@ proc checker_byte {row col} {
 proc schedule {bench} {
     set reads {}
     switch -- $bench {
-        read - read_lp {
-            set count [expr {$bench eq "read" ? 12 : 8}]
-            for {set k 0} {$k < $count} {incr k} {
-                set mode [expr {$bench eq "read" && $k < 8}]
-                lappend reads [list [expr {(7 * $k + 2) % 16}] [expr {$k % 2}] $mode]
+        read {
+            for {set k 0} {$k < 12} {incr k} {
+                lappend reads [list [expr {(7 * $k + 2) % 16}] [expr {$k % 2}] [expr {$k < 8}]]
+            }
+        }
+        read_lp_1 - read_lp_2 - read_lp_3 - read_lp_4 {
+            # two of the eight low-power reads in each part
+            set part [string index $bench end]
+            for {set k [expr {2 * $part - 2}]} {$k < 2 * $part} {incr k} {
+                lappend reads [list [expr {(7 * $k + 2) % 16}] [expr {$k % 2}] 0]
             }
         }
         access {
@@ -69,7 +74,7 @@ proc schedule {bench} {
 
 proc data_of {bench row col} {
     switch -- $bench {
-        read - read_lp {return [byte_of $row $col]}
+        read - read_lp_1 - read_lp_2 - read_lp_3 - read_lp_4 {return [byte_of $row $col]}
         checkerboard_1 - checkerboard_2 {return [checker_byte $row $col]}
         checkerboard_3 - checkerboard_4 - checkerboard_5 - checkerboard_6 {
             return [expr {[checker_byte $row $col] ^ 0xFF}]

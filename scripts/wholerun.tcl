@@ -7,8 +7,9 @@
 # hands over. A transient that stops with "timestep too small" is run again
 # with a smaller step cap, then with a tighter reltol as well, because Newton
 # stalls now and then at the latches with a 1 ns cap. Any other error ends the
-# bench at once, so a real failure is never run again. The checkerboard's 64 reads run as six parts, two at a time, so that
-# no run passes 10 minutes of one thread, and their counts are added.
+# bench at once, so a real failure is never run again. The checkerboard and
+# the low-supply bench run as parts, two at a time, so that no run passes 10
+# minutes of one thread, and their counts are added.
 
 set root [pwd]
 set attempts {
@@ -16,7 +17,7 @@ set attempts {
     {0.5n {}}
     {0.5n {reltol=5e-4}}
 }
-set parts_of {checkerboard {1 2 3 4 5 6}}
+set parts_of {checkerboard {1 2 3 4 5 6} read_lp {1 2 3 4}}
 set together 2
 
 proc fail {message} {

@@ -93,7 +93,7 @@ foreach {name case} $cases {
 
     if {$kind eq "fail"} {
         if {$status && [string match "*error:*$expected*" $output]} {
-            puts "pass  $name: fails as it must ([string trim $output])"
+            puts "pass  $name: fails as it must ([lindex [split $output \n] 0])"
         } else {
             puts "FAIL  $name: expected an error with \"$expected\", got: $output"
             incr unexpected

@@ -1,0 +1,83 @@
+# ameread
+
+ameread is the byte-wide EEPROM read path of a 13.56 MHz RFID tag IC in IHP SG13G2, on sg13_lv devices at 1.08 to 1.32 V and -25 to 85 C. It senses voltage by bidirectional conduction, as in "New design of sense amplifier for EEPROM memory" (Section "Voltage sense amplifiers"). A read drives the selected byte's source line to Vcc, an erased cell conducts backwards and charges its bit line toward min(Vcc - Vtms, VCG - Vtmc), and a programmed cell leaves its bit line at ground. A stacked inverter with a set trip point decides each bit and a static latch holds it, so there is no reference current and no floating sense node. The trip point is referenced to taps of VCG through a replica of the inverter, so the device threshold and the supply cancel to first order.
+
+The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down.
+
+```
+ CLK RD RST_N ROW[3:0] COL MODE
+        |
+  ameread_seq (VDDD) --A,B,C--+--> ameread_ctrl --SL0,SL1--> array
+        |                     |        \--N3 clamps--> BL[15:0]
+        |                     +--> ameread_tref --PB--> P3 of every inverter
+        +--PA[3:0],PB[3:0]--> ameread_wldrv x16 --WL,CG--> array
+        +--CS,MS
+ BL[15:0] --> ameread_mux x8 --SN[7:0]--> ameread_sense x8 --SO[7:0]--> ameread_latch x8 --> DOUT[7:0]
+```
+
+| Cell | Function |
+|---|---|
+| ameread_ctrl | Phase buffers, the source-line driver P1 and clamp N2 of each byte, and one bit-line clamp N3 on each of the 16 bit lines |
+| ameread_mux | Transmission gate from bit line 2i or 2i+1 to sense node SN[i] |
+| ameread_sense | P2/P3/N4/N5 sensing inverter with a fast and a low-power pull-down, and an SO reset while B is high |
+| ameread_tref | VCG divider of rhigh resistors and the replica that sets PB |
+| ameread_latch | Static latch, transparent while A is low, with the DOUT buffer |
+| ameread_wldrv | Row decode, word-line driver and control-gate pass gate |
+| ameread_seq | Sequencer in SystemVerilog on sg13g2_stdcell: address capture, row predecode, phases A, B and C |
+
+The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv, and the levels ameread_core, ameread_path and ameread join them. The floating-gate cells and the 16 x 16 array are a bench model written by scripts/benchgen.tcl.
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet), from the CI run of `signoff run signoff/ameread.toml` on a clean clone, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
+
+| Row | Specification | Worst | Corner | Margin | Status |
+|---|---|---|---|---|---|
+| read_tt, bits of 8 fast and 4 low-power reads | at least 96 | 96 | tt | 0 | met |
+| read, the same at every corner | at least 96 | 96 | all five | 0 | met |
+| access_fast, DOUT valid after A falls | at most 30 ns | 5.83 ns | ss_cold | 24.2 ns | met |
+| access_fast_stretch | at most 20 ns | 5.83 ns | ss_cold | 14.2 ns | met (stretch) |
+| current_fast, at 13.56 MHz | at most 12 uA | 10.16 uA (749 fC a read) | tt | 1.84 uA | met |
+| current_lp, at 3.39 MHz | at most 3 uA | 3.21 uA (947 fC a read) | tt | -0.21 uA | missed |
+| standby_leakage | at most 200 nA | 66.1 nA | ff_hot | 134 nA | met |
+| checkerboard and its inverse | at least 512 | 512 | all five | 0 | met |
+| trip_fast | 80 to 320 mV | 129.2 to 154.7 mV | ss_cold | 49 mV | met |
+| trip_lp | 80 to 320 mV | 257.6 to 288.8 mV | ff_hot | 31 mV | met |
+| trip_gap, low end | at least 100 mV | 114.0 mV | ff_hot | 14 mV | met |
+| trip_spread_fast, sigma | at most 13.33 mV | 3.92 mV | ss_cold | 9.4 mV | met |
+| trip_spread_lp, sigma | at most 13.33 mV | 4.68 mV | ff_hot | 8.7 mV | met |
+| lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
+| model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
+
+The project adds its own rows on the read cycle (read bench) and on the first read after RD rises or the mode changes (trip_first bench):
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| read_gap_bc_a, B and C low before A falls | at least 1 ns | 1.82 ns | sf_cold | met |
+| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.66 ns | sf_cold | met |
+| read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.9 ns | ss_cold | met |
+| read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
+| trip_first_fast, trip_first_lp, trip_change_fast, trip_change_lp | 80 to 320 mV | 273.8 mV (first fast read) | ss_cold | met |
+| trip_first_gap, first reads after RD rises | at least 100 mV | 13.0 mV | ss_cold | missed |
+| trip_change_gap, first reads after a mode change | at least 100 mV | 79.1 mV | ss_cold | missed |
+
+I(VCG) stands beside I(VCC): 1.90 uA in fast mode and 1.84 uA in low-power mode at tt, and 13.8 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. The CI run took 3,106 s of wall time on 8 cores, above the 30-minute aim, and its longest ngspice run was a 560 s part of the checkerboard at ss_cold (doc/simulation_cost.rst).
+
+## Running it
+
+The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspice 45, Yosys with its built-in slang reader, Icarus Verilog, Tcl 8.6 and make, and `signoff`, the sign-off command that judges every row. `bash .ci/run` sets up a fresh machine (it installs make and tcl from Debian where they are missing and checks that the other tools are on PATH) and then runs what CI runs.
+
+    make          # builds the views, then reads 12 bytes at the typical corner and prints the rows
+    make test     # what CI runs: make check, then signoff run on each configuration in signoff/
+
+`make check` runs the known-answer cases of the measurement script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason and best figure.
+
+| Folder | Contents |
+|---|---|
+| cells/ | One subcircuit a file, with the reason for each size beside the device |
+| rtl/ | The sequencer |
+| benches/ | Plain ngspice decks, and in benches/lib/ the fixture, the threshold search and the measurement script |
+| scripts/ | Synthesis and SPICE netlist of the sequencer, the array and stimulus generator, and the runner of the whole-circuit decks |
+| signoff/ | The locked limits, the project's configuration and the pending list |
+| tests/ | Known-answer cases of the measurement script and of the runner |
+| doc/ | Design review, design notes and simulation cost |

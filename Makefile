@@ -4,7 +4,7 @@ export PDK_ROOT
 BENCHES := read access current_fast current_lp standby read_lp_1 read_lp_2 read_lp_3 read_lp_4 checkerboard_1 checkerboard_2 checkerboard_3 checkerboard_4 checkerboard_5 checkerboard_6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views benches check check-parts test clean
+.PHONY: all views benches check check-parts test crossings clean
 
 all: views
 	signoff sim signoff/ameread.toml read --corner tt
@@ -24,6 +24,10 @@ check-parts:
 
 test: views check
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# outside CI, two runs at a time
+crossings: views
+	signoff run crossings/ameread_crossings.toml --only spec -j 2 --out build/crossings
 
 clean:
 	rm -rf build

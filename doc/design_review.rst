@@ -35,8 +35,9 @@ Plan review
        and 149 mV at 85 C for a ratio of 40.
      - Breaks trip_gap
      - The gap is the difference of two taps of one divider, a resistor ratio.
-     - trip bench. The crossings (sf at 1.32 V and 85 C, fs at 1.08 V and
-       -25 C) are not run yet.
+     - trip bench, and ``make crossings``, where trip_gap's low end is
+       112.9 mV with sf at 1.32 V and 85 C and 115.5 mV with fs at 1.08 V and
+       -25 C
    * - 3
      - At ff_hot with SN clamped and MODE left fast, eight weak-inversion
        pull-downs leak 140 to 940 nA.

@@ -67,8 +67,9 @@ I(VCG) stands beside I(VCC): 1.90 uA in fast mode and 1.84 uA in low-power mode 
 
 The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspice 45, Yosys with its built-in slang reader, Icarus Verilog, Tcl 8.6 and make, and `signoff`, the sign-off command that judges every row. `bash .ci/run` sets up a fresh machine (it installs make and tcl from Debian where they are missing and checks that the other tools are on PATH) and then runs what CI runs.
 
-    make          # builds the views, then reads 12 bytes at the typical corner and prints the rows
-    make test     # what CI runs: make check, then signoff run on each configuration in signoff/
+    make            # builds the views, then reads 12 bytes at the typical corner and prints the rows
+    make test       # what CI runs: make check, then signoff run on each configuration in signoff/
+    make crossings  # outside CI: the trip, first-read and access benches at the crossings of the ranges
 
 `make check` runs the known-answer cases of the measurement script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason and best figure.
 
@@ -79,5 +80,6 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspi
 | benches/ | Plain ngspice decks, and in benches/lib/ the fixture, the threshold search and the measurement script |
 | scripts/ | Synthesis and SPICE netlist of the sequencer, the array and stimulus generator, and the runner of the whole-circuit decks |
 | signoff/ | The locked limits, the project's configuration and the pending list |
+| crossings/ | The configuration of `make crossings`, with its own corners |
 | tests/ | Known-answer cases of the measurement script and of the runner |
-| doc/ | Design review, design notes and simulation cost |
+| doc/ | Design review, design notes, simulation cost and the crossings of the ranges |

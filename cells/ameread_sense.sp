@@ -1,14 +1,14 @@
 .subckt ameread_sense sn so pbias bn fenf fenl vcc vss
 * pull-up
 xp2 mid sn vcc vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ on by a volt, its drop is microvolts
-xp3 so pbias mid vcc sg13_lv_pmos w=0.7u l=1u ng=1 $ mirror of the replica, area set by mismatch
+xp3 so pbias mid vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ mirror of the replica, small gate so pbias settles in the first read
 
 * fast branch
 xn4f so sn footf vss sg13_lv_nmos w=3u l=1u ng=1 $ l of 1 um gives the most weak-inversion current per area
 xn5f footf fenf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ footer, far stronger than its branch
 
 * low-power branch
-xn4l so sn footl vss sg13_lv_nmos w=0.3u l=12u ng=1 $ narrow and long to hold its current at the higher tap
+xn4l so sn footl vss sg13_lv_nmos w=0.3u l=16u ng=1 $ narrow and long to hold its current at the higher tap
 xn5l footl fenl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ footer, far stronger than its branch
 
 * output reset

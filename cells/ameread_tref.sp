@@ -19,39 +19,59 @@ xn_enl enl enlb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 
 * tap divider
 * The divider is cut at its foot, so the taps rest at vcg in standby and the replica pulls pbias down hard until they settle.
-xr_top vcg tapl vss rhigh w=0.5e-6 l=56e-6 $ sets the low-power tap
-xr_mid tapl tapf vss rhigh w=0.5e-6 l=22e-6 $ sets the gap
-xr_bot tapf foot vss rhigh w=0.5e-6 l=23e-6 $ sets the fast tap
-xn_div foot rd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ wide so its resistance barely moves the taps
+xr_top vcg tapl vss rhigh w=1e-6 l=27.2e-6 $ sets the low-power tap
+xr_mid tapl tapf vss rhigh w=1e-6 l=11.8e-6 $ sets the gap
+xr_bot tapf foot vss rhigh w=1e-6 l=11.5e-6 $ sets the fast tap
+xn_div foot rd vss vss sg13_lv_nmos w=16u l=0.13u ng=1 $ wide so its resistance barely moves the taps
 
 * replica supply and pbias preset
 xp_head rep rdb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 $ cuts the diodes off while rd is low
 xn_pre pbias rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds pbias low so it settles from below
 
+* pbias step at a mode change
+* At the cold corners the fast replica runs on a fifth of the low-power current, so pbias must rise
+* about 45 mV when the mode changes to fast, which it cannot do in 29 ns on a few nA. The gate charge
+* of this device, moved by enf, steps pbias most of the way; at the warm corners the replica's own
+* current takes up any excess within a few ns.
+xc_step enf pbias enf vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* disabled branch feet held at vcc while rd is high
+* A floating foot charged through its n4 from pbias, a load as large as the replica's own current
+* that kept pbias from settling for 400 ns at ss_cold.
+xp_pu pu rdb vcc vcc sg13_lv_pmos w=0.3u l=0.13u ng=1 $ off in standby, where the taps rest at vcg
+xp_puf1 footf1 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_pul1 footl1 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf2 footf2 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_pul2 footl2 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf3 footf3 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_pul3 footl3 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf4 footf4 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_pul4 footl4 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+
 * replica units, each a copy of the inverter
 * Every p2 copy sits on the fast tap in both modes. Its drop is microvolts, so the mode makes no difference.
 xp2r1 mid1 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r1 pbias pbias mid1 vcc sg13_lv_pmos w=0.7u l=1u ng=1 $ as p3
+xp3r1 pbias pbias mid1 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr1 pbias tapf footf1 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr1 footf1 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr1 pbias tapl footl1 vss sg13_lv_nmos w=0.3u l=12u ng=1 $ as n4l
+xn4lr1 pbias tapl footl1 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
 xn5lr1 footl1 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r2 mid2 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r2 pbias pbias mid2 vcc sg13_lv_pmos w=0.7u l=1u ng=1 $ as p3
+xp3r2 pbias pbias mid2 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr2 pbias tapf footf2 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr2 footf2 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr2 pbias tapl footl2 vss sg13_lv_nmos w=0.3u l=12u ng=1 $ as n4l
+xn4lr2 pbias tapl footl2 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
 xn5lr2 footl2 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r3 mid3 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r3 pbias pbias mid3 vcc sg13_lv_pmos w=0.7u l=1u ng=1 $ as p3
+xp3r3 pbias pbias mid3 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr3 pbias tapf footf3 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr3 footf3 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr3 pbias tapl footl3 vss sg13_lv_nmos w=0.3u l=12u ng=1 $ as n4l
+xn4lr3 pbias tapl footl3 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
 xn5lr3 footl3 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r4 mid4 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r4 pbias pbias mid4 vcc sg13_lv_pmos w=0.7u l=1u ng=1 $ as p3
+xp3r4 pbias pbias mid4 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr4 pbias tapf footf4 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr4 footf4 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.3u l=12u ng=1 $ as n4l
+xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
 xn5lr4 footl4 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 .ends

@@ -19,6 +19,7 @@ module ameread_seq (
   localparam int SETTLE_STAGES = 2;
   localparam int HOLD_STAGES = 4;
 
+  logic rd_seen;
   logic read_q;
   logic read_rst_n;
   logic clk_n;
@@ -34,11 +35,17 @@ module ameread_seq (
   logic mode_q;
 
   // read request
+  // A read starts only at a rising edge that follows a falling edge with rd high,
+  // so the trip reference has at least a whole clock period from rd to B falling.
   assign read_rst_n = rst_n & rd;
+
+  always_ff @(negedge clk or negedge read_rst_n)
+    if (!read_rst_n) rd_seen <= 1'b0;
+    else             rd_seen <= 1'b1;
 
   always_ff @(posedge clk or negedge read_rst_n)
     if (!read_rst_n) read_q <= 1'b0;
-    else             read_q <= 1'b1;
+    else             read_q <= rd_seen;
 
   // address capture
   always_ff @(posedge clk or negedge rst_n)

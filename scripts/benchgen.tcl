@@ -7,8 +7,7 @@
 set fast_period 73.75
 set lp_period 295.0
 set edge 0.2
-set rd_rise 40.0
-set first_clock 60.0
+set rd_rise 25.0
 
 proc byte_of {row col} {
     expr {((2 * $row + $col) * 0x4D + 0x2B) & 0xFF}
@@ -143,9 +142,14 @@ proc write_array {channel bench reads} {
 
 # clock edges: one read per cycle, each read senses in the low half
 proc write_stimulus {channel bench reads} {
-    global fast_period lp_period rd_rise first_clock
+    global fast_period lp_period rd_rise
 
-    set clock {{0 0}}
+    # The sequencer starts a read only at a rising edge after a falling edge
+    # with RD high, so the clock falls 2 ns after RD rises and the first read
+    # starts half a period later.
+    set period [expr {[lindex $reads 0 2] ? $fast_period : $lp_period}]
+    set first_fall [expr {$rd_rise + 2.0}]
+    set clock [list {0 1} [list $first_fall 0]]
     set rd [list {0 0} [list $rd_rise 1]]
     set cols {{0 0}}
     set modes [list [list 0 [lindex $reads 0 2]]]
@@ -153,7 +157,7 @@ proc write_stimulus {channel bench reads} {
     set expected {{0 0}}
     set rowinfo {{0 0}}
     set colinfo {{0 0}}
-    set time $first_clock
+    set time [expr {$first_fall + $period / 2}]
     set last_fall 10.0
     set index 0
 
@@ -183,9 +187,9 @@ proc write_stimulus {channel bench reads} {
             lappend clock [list $time 1]
             lappend rd [list [expr {$time + 5.0}] 0]
             set resume [expr {$time + 2650.0}]
-            set last_fall [expr {$resume - 40.0}]
+            set last_fall [expr {$resume - $period / 2}]
+            lappend rd [list [expr {$last_fall - 2.0}] 1]
             lappend clock [list $last_fall 0]
-            lappend rd [list [expr {$resume - 30.0}] 1]
             puts $channel "* clock stopped high from [format %.1f $time] ns"
             set time $resume
         }

@@ -121,6 +121,16 @@ module seq_tb;
     repeat (2) @(posedge clk);
     check(a && b && c && pa == '0 && pb == '0, "idle without RD");
 
+    // rd rises less than half a period before a rising edge
+    @(negedge clk);
+    #1 rd = 1'b1;
+    @(posedge clk);
+    #(half + 5) check(a && b && c, "no read before rd has been high at a falling edge");
+    @(posedge clk);
+    #(half + 10) check(!a && !b && !c, "read at the next rising edge");
+    rd = 1'b0;
+    #20 check(a && b && c, "idle after RD falls");
+
     rst_n = 1'b0;
     #1 check(a && pa == '0 && !cs && !ms, "reset");
 

@@ -82,45 +82,73 @@ Trip reference at the first read
 The first read after RD rises, and the first after a mode change, senses
 with PB away from its level, and the original ramp bench could not show it:
 at a bit line's slope the output's delay puts the crossing 100 mV or more
-past the trip, where N4's current alone decides. The trip_first bench now
-reads each case's trip from probe inverters biased at the PB that the core
-had as B fell, at the sequencer's timing (36 ns from RD to B in fast mode,
-29 ns from MS to B on a change to fast, 141 ns in low-power mode). On the
-landed trip reference every window row is met at every corner, but the first
-fast read at ss_cold trips at up to 274 mV, so the first reads' trips lie
-only 13 mV apart there, and the reads after a mode change 79 mV.
+past the trip, where N4's current alone decides. The trip_first bench reads
+each case's trip from probe inverters biased at the PB that the core had as B
+fell. On the first landed trip reference, with B falling 36 ns after RD, the
+first fast read at ss_cold tripped at 264 mV against 141 mV settled, so the
+first reads' trips lay 13 mV apart, and the reads after a mode change 79 mV.
 
-Two causes were found. The tap divider is cut at its foot, so the taps rest
-at VCG in standby and, after RD rises, fall slowly (still 27 to 42 mV high
-when A falls at ss_cold) while driving the replica's N4s hard. And at the cold
-corners the two modes' PB levels lie about 40 mV apart while the replica runs
-on a few nA, a time constant of about 220 ns.
+The causes were found with a deck of the core alone at ss_cold, RD rising at
+5 ns, and PB printed against time, and then weighed one at a time:
 
-A repair was tried and withdrawn. It cut the divider at its top with an 8 um
-PMOS whose well sits on VCG, stepped PB at each mode change with a gate
-capacitor from the fast enable, and put the replica's P2 copies on RD's
-complement. In the trip_first bench it met every row but trip_first_gap at
-ss_cold (61 mV). In the whole circuit it made every transient about nine times
-slower: the first 400 ns of the read bench at tt took 64,000 Newton
-iterations against 7,000, the read bench 1,258 s of CPU, and a low-power read
-at 0.9 V and 0 C several minutes. With the top switch held on the iterations
-fell back to 7,200, so the switch on VCG is the cause, and an NMOS switch in
-its place was still twice as slow. Capacitive presets on the RD edge fixed
-ss_cold but broke sf_cold and fs_hot. The gap rows stay on the pending list
-until a reference that settles within the window and simulates at normal cost
-is found.
+* The disabled branch of each replica unit had a floating foot. It charged
+  through its N4 from PB for about 400 ns after RD rose or the mode changed
+  (the low-power feet rose from 0 to 0.15 V), a load as large as the
+  replica's own current at ss_cold, where the fast replica carries 5.6 nA
+  in all. Each disabled foot is now held at VCC by a PMOS pair that conducts
+  only while RD is high. PB's error 36 ns after RD fell from 141 to 117 mV.
+* PB carries up to 90 fF while it is low, most of it the P3 gates in
+  inversion (an AC run at a forced PB gave 90 fF at 0.55 V and 44 fF at the
+  settled 0.745 V). P3 went from 0.7/1 um to 0.5/0.7 um in the inverters and
+  the replica.
+* The taps rest at VCG and settled through about 275 kohm of rhigh loaded by
+  the replica's N4 gates, still 30 mV high 36 ns after RD. The divider is
+  now a quarter of that resistance, rhigh 1 um wide over the same area so that
+  its matching holds, and the taps are within 0.5 mV by then. It draws
+  8 uA from VCG while RD is high (I(VCG) 7.96 uA in current_fast at tt).
+* With those three, PB was still 45 to 50 mV low 36 ns after RD at ss_cold,
+  because the approach from below is limited by the replica's few nA. The
+  sequencer now starts a read only at a rising edge after RD has been high at
+  a falling edge, so B falls at least one clock period after RD rises
+  (73.75 ns in fast mode, 295 ns in low-power mode). At 73 ns PB is 35 mV low
+  and the first fast read trips at 174 mV.
+* The low-power tap was raised from 267 to 277 mV to widen the gap, with N4l
+  lengthened from 12 to 16 um so that its current stays near the old one.
+* At the cold corners the fast replica carries about a fifth of the
+  low-power replica's current, so PB must rise about 45 mV at a change to
+  fast mode and cannot in 29 ns (41 mV short at ss_cold). A MOS step device
+  (NMOS 1 um by 0.5 um, gate on PB, source and drain on the fast enable)
+  moves PB by the gate charge when the enable switches. At the warm corners
+  the replica's current takes up any excess within a few ns.
 
-Sequencer load line
--------------------
+With all of these (commit e7ec416, trip_first without mismatch, schematic) the
+first reads' trips lie 102 mV apart at ss_cold and 122 mV at sf_cold, and the
+reads after a mode change 139 mV and 172 mV. The first figure is the tightest
+margin of the design.
 
-The sequencer loaded its outputs from a line of 20 delay cells after each
-rising clock edge, so that the load followed A and the drained slow line.
-The line rippled for 7.3 ns at every edge, 160 transistors that took half of
-the timepoints of a read. The outputs now load when the fast and slow lines
-have both drained. With no read in the previous cycle both lines are already
-empty, and the load would race the capture flops at the same clock edge, so
-two delay cells hold the load back by about 0.8 ns. The slow line runs only in
-low-power mode.
+Tried and dropped, each at ss_cold in the same deck:
+
+* A cascode between the replica's N4 drains and PB. PB's small-signal
+  capacitance fell from 27 to 16 fF, but the first read did not improve,
+  because the cascode's source moves by hundreds of mV while the taps settle.
+* Six, eight or twelve replica units. The taps carry more N4 gate and settle
+  later, and the first read gained nothing.
+* N4f of 6 um. PB's error at 36 ns fell from 45 to 29 mV, but current_fast
+  rose from 10.16 to 12.32 uA at tt (908 fC a read), over its limit.
+* N4l 0.15 um wide, with P3 of 0.35/0.5 um. The low-power trip's sigma rose
+  to 15.5 mV at ff_hot,
+  over the 13.3 mV that the spread row allows.
+* P3 of 0.35/0.5 um. The low-power sigma reached 13.06 mV at ff_hot.
+* Each disabled foot tied to its own tap instead of VCC. The disabled fast N4
+  then has no gate drive but still leaks at ff_hot, and the low-power trip
+  rose to 305 mV there.
+* The divider cut at its top, so that the taps rise from ground. PB still
+  settled from below, 55 mV low at 36 ns.
+
+An earlier repair that cut the divider at its top with an 8 um PMOS whose well
+sits on VCG met every row but trip_first_gap (61 mV), and made every
+whole-circuit transient about nine times slower (64,000 Newton iterations in
+the first 400 ns of the read bench at tt against 7,000). It was withdrawn.
 
 Whole-circuit run cost
 ----------------------

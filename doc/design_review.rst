@@ -193,16 +193,15 @@ Second reading of the plan
        about 37 ns, driven only by the replica's small currents, and the
        first reads sense with P3 nearly off. No row sees it.
      - Can flip the first '1' in low-power mode
-     - Still open. The trip_first bench judges the case at every corner.
-       Every window row is met, but the first fast read at ss_cold trips at
-       up to 274 mV, so the first reads' trips lie 13 mV apart and the reads
-       after a mode change 79 mV. A repair that cut the divider at its top
-       with a switch on VCG met all but one row and made the whole-circuit
-       transients nine times slower, and was withdrawn (design notes).
-     - trip_first bench, rows trip_first_fast, trip_first_lp,
-       trip_change_fast, trip_change_lp (30 samples), trip_first_gap and
-       trip_change_gap, at all five corners. Both gap rows are listed in
-       signoff/pending.
+     - Fixed. The disabled replica feet are held at VCC while RD is high, P3
+       is smaller, the divider has a quarter of its resistance, a MOS step
+       moves PB at a change to fast mode, and a read starts only after RD has
+       been high at a falling edge, so PB has a whole clock period (design
+       notes). The sequencer change went through its own review (below).
+     - trip_first bench at every corner: rows trip_first_fast,
+       trip_first_lp, trip_change_fast, trip_change_lp (30 samples),
+       trip_first_gap and trip_change_gap. Without mismatch at ss_cold the
+       gaps are 102 and 139 mV (commit e7ec416, schematic).
    * - S2
      - The phase gaps are checked only on the pre-layout sequencer. OpenROAD
        may add buffers and resize or remove delay cells, and setup and hold
@@ -213,3 +212,77 @@ Second reading of the plan
        The routed sequencer's netlist is not built yet.
      - read bench on the synthesised netlist. The routed netlist is not built
        yet.
+
+Review of the changed plan
+--------------------------
+
+The change of the read start and of the trip reference was reviewed by a
+reviewer who had only the specification and a description of the change, and
+who worked the cases on paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - RD rises with MS still in low-power mode from the last read, and the
+       first read is in fast mode. MS changes only when that read starts, so
+       the reference has 29 ns, as at any mode change.
+     - Risk to trip_change_gap
+     - Already handled: this is the mode-change case, which the step device
+       serves. MS resets to low-power mode.
+     - trip_first bench, rows trip_change_fast and trip_change_gap
+   * - C2
+     - The step device's charge follows VCC, and the step needed does not. At
+       1.32 V and -25 C PB overshoots, and the fast trip of that read falls.
+     - Risk to trip_change_fast
+     - Not changed. An overshoot lowers the trip, so the gap grows. At
+       sf_cold (1.32 V) the read after a change to fast trips at 106 mV
+       without mismatch, inside the window.
+     - trip_first at sf_cold, row trip_change_fast with 30 samples
+   * - C3
+     - PB settles from below on a few nA at ss_cold, so the first fast read
+       still trips high.
+     - Risk to trip_first_gap
+     - Accepted with its margin. PB is 35 mV low when B falls and the gap is
+       102 mV at ss_cold. This is the design's tightest margin.
+     - trip_first bench, row trip_first_gap
+   * - C4
+     - read_q and the captured address had no reset, so a reset with RD high
+       and the clock stopped leaves A, B and C unknown.
+     - Wrong
+     - read_q and rd_seen clear on reset or RD low, and the captured address
+       and the outputs have reset values.
+     - The Icarus reset test is not built yet.
+   * - C5
+     - With PB grounded in standby, the replica's diode P3 could draw current
+       from VCC through P2 on a tap at VCG.
+     - Wrong
+     - The replica's supply is cut by a PMOS on RD's complement.
+     - standby bench at ff_hot, 66.3 nA
+   * - C6
+     - The divider draws about 9 uA from VCG while RD is high, three times the
+       low-power budget, although no row counts VCG.
+     - Risk
+     - Stated. Every current bench prints I(VCG) beside I(VCC) (7.96 uA in
+       current_fast at tt), and the foot switch is 16 um wide.
+     - current_fast and current_lp benches
+   * - C7
+     - Eight outputs falling through P3's drain overlap move PB by an
+       estimated 20 to 30 mV, which raises the trip of the bits still
+       deciding.
+     - Minor
+     - Not changed. It slows the last bit of a read, while access_fast has a
+       wide margin. Swapping P2 and P3 would remove it and is a candidate for
+       the next change of the core. Not measured.
+     - access bench
+   * - C8
+     - The latency after RD rises spans one to two clock periods.
+     - Minor
+     - Stated in the port description of RD.
+     -

@@ -284,5 +284,5 @@ who worked the cases on paper.
    * - C8
      - The latency after RD rises spans one to two clock periods.
      - Minor
-     - Stated in the port description of RD.
+     - Stated in the README beside the modes.
      -

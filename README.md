@@ -2,7 +2,7 @@
 
 ameread is the byte-wide EEPROM read path of a 13.56 MHz RFID tag IC in IHP SG13G2, on sg13_lv devices at 1.08 to 1.32 V and -25 to 85 C. It senses voltage by bidirectional conduction, as in "New design of sense amplifier for EEPROM memory" (Section "Voltage sense amplifiers"). A read drives the selected byte's source line to Vcc, an erased cell conducts backwards and charges its bit line toward min(Vcc - Vtms, VCG - Vtmc), and a programmed cell leaves its bit line at ground. A stacked inverter with a set trip point decides each bit and a static latch holds it, so there is no reference current and no floating sense node. The trip point is referenced to taps of VCG through a replica of the inverter, so the device threshold and the supply cancel to first order.
 
-The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down.
+The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down. While RD is high a read starts at every rising clock edge that follows a falling edge with RD high, so the first read after RD rises starts half a period to one and a half periods later, and B falls at least a whole period after RD rises, which the trip reference needs to settle. A fall of RD ends a read at once, without a clock edge.
 
 ```
  CLK RD RST_N ROW[3:0] COL MODE

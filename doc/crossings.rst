@@ -91,6 +91,92 @@ the read bench.
 Results
 -------
 
+The target was run twice. The second run, on commit da51e67 with the repaired
+trip reference and the sequencer that starts a read only after RD has been
+high at a falling edge, met all 17 items (schematic, 1,651 s of simulation on
+two cores). Its worst figure of each row over the six crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bound
+     - Worst
+     - Crossing
+   * - trip_fast, low end
+     - 80 to 320 mV
+     - 129.5 mV
+     - fs_cold
+   * - trip_lp, high end
+     - 80 to 320 mV
+     - 310.5 mV
+     - ff_cold
+   * - trip_gap, low end
+     - at least 100 mV
+     - 112.6 mV
+     - sf_hot
+   * - trip_spread_fast, sigma
+     - at most 13.33 mV
+     - 4.19 mV
+     - fs_cold
+   * - trip_spread_lp, sigma
+     - at most 13.33 mV
+     - 9.61 mV
+     - ff_cold
+   * - trip_first_fast, low end
+     - 80 to 320 mV
+     - 126.6 mV
+     - fs_cold
+   * - trip_first_lp, high end
+     - 80 to 320 mV
+     - 312.6 mV
+     - ff_cold
+   * - trip_change_fast, low end
+     - 80 to 320 mV
+     - 132.1 mV
+     - ss_hot
+   * - trip_change_lp, high end
+     - 80 to 320 mV
+     - 306.7 mV
+     - sf_hot
+   * - trip_first_gap
+     - at least 100 mV
+     - 135.8 mV
+     - sf_hot
+   * - trip_change_gap
+     - at least 100 mV
+     - 133.6 mV
+     - fs_cold
+   * - access_fast
+     - at most 30 ns
+     - 4.47 ns
+     - ss_hot
+   * - access bits
+     - 24
+     - 24
+     - all six
+   * - B and C low before A falls
+     - at least 1 ns
+     - 1.62 ns
+     - ff_cold
+   * - Latch closed before B or C rises
+     - at least 1 ns
+     - 1.48 ns
+     - ff_cold
+   * - Lines settled before A falls
+     - at least 2 ns
+     - 33.9 ns
+     - ss_hot
+   * - Address changes while A is low
+     - 0
+     - 0
+     - all six
+
+The tightest margins are the low-power trip's high end at ff_cold (9.5 mV for
+the settled trip, 7.4 mV for the first read), which the 10 mV higher
+low-power tap and the smaller P3 cost, and the phase gaps at ff_cold. No
+crossing misses a bound. The first run follows.
+
 The figures below are from ``make crossings`` on commit 758b686, on the
 schematic netlists. The trip rows give the mean less and plus three sigma of
 30 samples, the spread rows give sigma, and trip_gap gives the low end of
@@ -308,6 +394,7 @@ all.
 Not run
 -------
 
-No extracted netlist is run at the crossings, because no layout is drawn yet.
+No extracted netlist was run at the crossings in either run: both ran before
+the drawn core replaced the schematic.
 The other whole-circuit benches (read, the current benches, standby and the
 checkerboard) are not run at the crossings.

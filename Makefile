@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: views
 	signoff sim signoff/ameread.toml read --corner tt
 
-views: seq benches
+views: seq benches layout
 
 benches: $(BENCHES:%=build/bench/%.sp)
 
@@ -30,3 +30,4 @@ clean:
 
 include mk/seq.mk
 include mk/reads.mk
+include mk/layout.mk

@@ -1,5 +1,6 @@
 ameread trip point of the first read after rd rises or the mode changes
 .include cells/ameread_core.sp
+.include cells/ameread_sense.sp
 .option method=gear reltol=1e-4
 
 * supplies and bias

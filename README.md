@@ -25,11 +25,11 @@ The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power
 | ameread_wldrv | Row decode, word-line driver and control-gate pass gate |
 | ameread_seq | Sequencer in SystemVerilog on sg13g2_stdcell: address capture, row predecode, phases A, B and C |
 
-The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv, and the levels ameread_core, ameread_path and ameread join them. The floating-gate cells and the 16 x 16 array are a bench model written by scripts/benchgen.tcl.
+The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv, and the levels ameread_core, ameread_path and ameread join them. The floating-gate cells and the 16 x 16 array are a bench model written by scripts/benchgen.tcl. ameread_core is drawn in Magic by layout/ameread_core.tcl from the kit's device generators, and every bench simulates its extraction (doc/layout.rst).
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the CI run of `signoff run signoff/ameread.toml` on a clean clone, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
+All figures in this table are from the schematic, from the last CI run before the core was drawn, the run of `signoff run signoff/ameread.toml` on a clean clone, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
 
 | Row | Specification | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
@@ -49,6 +49,8 @@ All figures are from the schematic (no layout is drawn yet), from the CI run of 
 | lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
 | model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
 
+With the drawn core extracted, `signoff sim signoff/ameread.toml current_fast --corner tt` reads 15.24 uA (1,124 fC a read), above its limit, and access reads 4.64 ns. doc/layout.rst compares the extracted figures with the schematic ones.
+
 The project adds its own rows on the read cycle (read bench) and on the first read after RD rises or the mode changes (trip_first bench):
 
 | Row | Limit | Worst | Corner | Status |
@@ -65,7 +67,7 @@ I(VCG) stands beside I(VCC): 1.90 uA in fast mode and 1.84 uA in low-power mode 
 
 ## Running it
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspice 45, Yosys with its built-in slang reader, Icarus Verilog, Tcl 8.6 and make, and `signoff`, the sign-off command that judges every row. `bash .ci/run` sets up a fresh machine (it installs make and tcl from Debian where they are missing and checks that the other tools are on PATH) and then runs what CI runs.
+The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspice 45, Yosys with its built-in slang reader, Icarus Verilog, Magic, KLayout with its Python module (found through PYTHON_EXE), Tcl 8.6 and make, and `signoff`, the sign-off command that judges every row. `bash .ci/run` sets up a fresh machine (it installs make and tcl from Debian where they are missing and checks that the other tools are on PATH) and then runs what CI runs.
 
     make          # builds the views, then reads 12 bytes at the typical corner and prints the rows
     make test     # what CI runs: make check, then signoff run on each configuration in signoff/
@@ -78,6 +80,7 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspi
 | rtl/ | The sequencer |
 | benches/ | Plain ngspice decks, and in benches/lib/ the fixture, the threshold search and the measurement script |
 | scripts/ | Synthesis and SPICE netlist of the sequencer, the array and stimulus generator, and the runner of the whole-circuit decks |
-| signoff/ | The locked limits, the project's configuration and the pending list |
+| layout/ | The Magic script that draws ameread_core, the rhigh mark step and the picture's renderer |
+| signoff/ | The locked limits, the project's configurations (the whole read path, and the drawn core alone) and the pending list |
 | tests/ | Known-answer cases of the measurement script and of the runner |
-| doc/ | Design review, design notes and simulation cost |
+| doc/ | Design review, design notes, simulation cost and the drawn core |

@@ -3,7 +3,7 @@
 * a step of 2.5e-21 s ("timestep too small"). rshunt ties every node to ground
 * through 1e15 ohm (under 10 pA in all), vntol and abstol are 10 uV and 10 pA,
 * far below the sense margins and the nA leakage that the benches judge, and
-* the decks cap the step at 1 ns.
+* the decks cap the step at 1 ns (standby at 20 ns, in its long rests).
 .option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11
 
 * supplies, VCG through 1 kohm
@@ -49,21 +49,25 @@ vblp15 bl15 blp15 0
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 sl0 sl1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 dv1 dv0 0 ameread_array
 
 * each output drives a flop D input and 10 fF of wire
-xload0 q0 qn0 0 dout0 tb tb 0 sg13g2_dfrbp_1
+* The flops' clocks are tied high, so their master stays closed and a DOUT edge
+* switches only the D input stage. With the clock low every DOUT edge rippled
+* through the master and disturbed the slave's clocked keeper, and Newton
+* stalled there ("timestep too small" at dout0).
+xload0 q0 qn0 tb dout0 tb tb 0 sg13g2_dfrbp_1
 cload0 dout0 0 10f
-xload1 q1 qn1 0 dout1 tb tb 0 sg13g2_dfrbp_1
+xload1 q1 qn1 tb dout1 tb tb 0 sg13g2_dfrbp_1
 cload1 dout1 0 10f
-xload2 q2 qn2 0 dout2 tb tb 0 sg13g2_dfrbp_1
+xload2 q2 qn2 tb dout2 tb tb 0 sg13g2_dfrbp_1
 cload2 dout2 0 10f
-xload3 q3 qn3 0 dout3 tb tb 0 sg13g2_dfrbp_1
+xload3 q3 qn3 tb dout3 tb tb 0 sg13g2_dfrbp_1
 cload3 dout3 0 10f
-xload4 q4 qn4 0 dout4 tb tb 0 sg13g2_dfrbp_1
+xload4 q4 qn4 tb dout4 tb tb 0 sg13g2_dfrbp_1
 cload4 dout4 0 10f
-xload5 q5 qn5 0 dout5 tb tb 0 sg13g2_dfrbp_1
+xload5 q5 qn5 tb dout5 tb tb 0 sg13g2_dfrbp_1
 cload5 dout5 0 10f
-xload6 q6 qn6 0 dout6 tb tb 0 sg13g2_dfrbp_1
+xload6 q6 qn6 tb dout6 tb tb 0 sg13g2_dfrbp_1
 cload6 dout6 0 10f
-xload7 q7 qn7 0 dout7 tb tb 0 sg13g2_dfrbp_1
+xload7 q7 qn7 tb dout7 tb tb 0 sg13g2_dfrbp_1
 cload7 dout7 0 10f
 
 * native threshold of the floating-gate device, 100 nA x W/L at Vds = 0.1 V

@@ -6,7 +6,8 @@ ameread standby: read-path leakage with the clock stopped high, then low
 .include benches/lib/saves.ctl
 .include benches/lib/threshold.ctl
 .include build/bench/standby.ctl
-tran 0.2n $&tstop 0 1n
+* the rests hold still for 2.5 us, so the step may grow to 20 ns there
+tran 0.2n $&tstop 0 20n
 .include benches/lib/cost.ctl
 .include benches/lib/reads.ctl
 

@@ -4,16 +4,16 @@
 #        tclsh scripts/wholerun.tcl sum LOG...
 #        tclsh scripts/wholerun.tcl verdict LOG
 # Runs a whole-circuit deck of benches/ on the models and netlist that signoff
-# hands over. A transient that stops with "timestep too small" is run again
-# with a smaller step cap, then with a tighter reltol as well, because Newton
-# stalls now and then at the latches with a 1 ns cap. Any other error ends the
-# bench at once, so a real failure is never run again. The checkerboard and
-# the low-supply bench run as parts, two at a time, so that no run passes 10
-# minutes of one thread, and their counts are added.
+# hands over, at the step cap of the deck's own tran line. A transient that
+# stops with "timestep too small" is run again with a 0.5 ns cap, then with a
+# tighter reltol as well. Any other error ends the bench at once, so a real
+# failure is never run again. The checkerboard and the low-supply bench run as
+# parts, two at a time, so that no run passes 10 minutes of one thread, and
+# their counts are added.
 
 set root [pwd]
 set attempts {
-    {1n {}}
+    {{} {}}
     {0.5n {}}
     {0.5n {reltol=5e-4}}
 }
@@ -95,7 +95,9 @@ proc write_deck {path bench part cap options} {
             if {[llength $options]} {
                 lappend deck "option [join $options]"
             }
-            set line "tran $step $stop 0 $cap"
+            if {$cap ne ""} {
+                set line "tran $step $stop 0 $cap"
+            }
         }
         lappend deck $line
     }

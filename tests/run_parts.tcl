@@ -39,18 +39,19 @@ foreach {log expected} $verdicts {
     }
 }
 
-# outcomes of successive runs of one part, and the result with its number of attempts
+# outcomes of successive runs of one part, the result with its number of attempts,
+# and the step cap and options of each run; the probe deck asks for a 7 ns cap
 set retries {
-    first_clean {clean} {clean 1}
-    one_stall {stall clean} {clean 2}
-    two_stalls {stall stall clean} {clean 3}
-    three_stalls {stall stall stall} {stalled 3}
-    measure_error {measure clean} {failed 1}
+    first_clean {clean} {clean 1} {7n}
+    one_stall {stall clean} {clean 2} {7n 0.5n}
+    two_stalls {stall stall clean} {clean 3} {7n 0.5n {0.5n option reltol=5e-4}}
+    three_stalls {stall stall stall} {stalled 3} {7n 0.5n {0.5n option reltol=5e-4}}
+    measure_error {measure clean} {failed 1} {7n}
 }
 
 set work [file join $root build tests parts]
 set saved_path $env(PATH)
-foreach {name outcomes expected} $retries {
+foreach {name outcomes expected expected_caps} $retries {
     set folder [file join $work $name]
     file delete -force $folder
     file mkdir $folder
@@ -63,22 +64,22 @@ foreach {name outcomes expected} $retries {
     set env(FAKE_OUTCOMES) $outcomes
     set env(PATH) "[file join $case_dir bin]:$saved_path"
     set here [pwd]
-    cd $root
-    catch {exec tclsh $script part access {}} message
+    cd $case_dir
+    catch {exec tclsh $script part probe {}} message
     cd $here
     set env(PATH) $saved_path
-    set result_file [file join $folder access result]
+    set result_file [file join $folder probe result]
     set got [expr {[file exists $result_file] ? [lrange [string trim [exec cat $result_file]] 0 1] : "none: $message"}]
     set caps {}
-    foreach deck [lsort [glob -nocomplain [file join $folder access attempt*.sp]]] {
+    foreach deck [lsort [glob -nocomplain [file join $folder probe attempt*.sp]]] {
         regexp -line {^tran \S+ \S+ 0 (\S+)$} [exec cat $deck] -> cap
-        set option [regexp -inline -line {^option .*$} [exec cat $deck]]
+        set option [lindex [regexp -inline -line {^option .*$} [exec cat $deck]] 0]
         lappend caps [string trim "$cap $option"]
     }
-    if {$got eq $expected} {
+    if {$got eq $expected && $caps eq $expected_caps} {
         puts "pass  retry $name: $got, step caps $caps"
     } else {
-        puts "FAIL  retry $name: $got, expected $expected"
+        puts "FAIL  retry $name: $got with step caps $caps, expected $expected with $expected_caps"
         incr unexpected
     }
 }
@@ -132,5 +133,5 @@ foreach {name case} $cases {
     }
 }
 
-puts "wholerun.tcl: [expr {([llength $cases] + [llength $verdicts]) / 2 + [llength $retries] / 3}] cases, $unexpected unexpected"
+puts "wholerun.tcl: [expr {([llength $cases] + [llength $verdicts]) / 2 + [llength $retries] / 4}] cases, $unexpected unexpected"
 exit [expr {$unexpected > 0}]

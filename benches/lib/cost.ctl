@@ -5,3 +5,4 @@ let cpu_s = $sched[1]/1e9
 let timepoints = length(time)
 echo "cpu_s = $&cpu_s"
 echo "timepoints = $&timepoints"
+rusage traniter accept rejected

@@ -201,8 +201,9 @@ proc write_stimulus {channel bench reads} {
         puts $channel "* clock stopped low from [format %.1f $low] ns"
         set stop [expr {$low + 2600.0}]
     } else {
-        lappend rd [list [expr {$time + 5.0}] 0]
-        set stop [expr {$time + 30.0}]
+        # RD stays high to the end: the last DOUT sample is 5 ns after this edge,
+        # and a fall of RD here would only switch the trip reference off
+        set stop [expr {$time + 10.0}]
     }
 
     write_pwl $channel clk_in clk_in $clock 1

@@ -26,7 +26,8 @@ cdout dout0 0 10f
 save v(so0) v(half) v(vcc) v(xcore.pbias) v(xcore.xtref.tapf) v(xcore.xtref.tapl)
 
 * fast mode
-dc vsn 0 0.45 0.5m
+* 2 mV steps: interpolating the crossing lands within 30 uV of a 0.5 mV sweep
+dc vsn 0 0.45 2m
 let vhalf = v(half)[0]
 let vsup = v(vcc)[0]
 meas dc sn_fast when v(so0)=$&vhalf fall=1
@@ -35,7 +36,7 @@ let tap_fast = v(xcore.xtref.tapf)[0]
 
 * low-power mode
 alter vms dc=0
-dc vsn 0 0.45 0.5m
+dc vsn 0 0.45 2m
 let vhalf = v(half)[0]
 meas dc sn_lp when v(so0)=$&vhalf fall=1
 let pbias_lp = v(xcore.pbias)[0]

@@ -73,8 +73,27 @@ a bench took. In the CI run 9 of the 51 whole-circuit runs stalled at least
 once (the read at tt needed all three settings) and every one finished. Any
 other error ends the bench at once, so a real failure is never run again. reltol 1e-4 throughout also passes the stalled cases but
 takes 2.2 times the iterations, which would put the read bench past 10
-minutes. The latch's floating keeper nodes remain the suspect, and a latch
-without them is a candidate when the core is next changed.
+minutes.
+
+Latch without floating nodes
+----------------------------
+
+The clocked input inverter and the clocked keeper of the first latch left
+stack nodes floating while the clock held them off, and those nodes sat where
+the stalls happened. In low-power mode the input stage also conducted from VCC
+to ground for about 15 ns of every slow fall of SO. The latch now takes SO on
+a static inverter whose pull-down sits on a diode, so that it stops conducting
+before SO reaches mid-rail, then a plain inverter, a pass gate that is open
+while LEN is high, and a storage pair closed by a second pass gate. Only gates
+load SO. The DOUT load flops' clocks are tied high in the fixture: with the
+clock low each DOUT edge rippled through a flop's master and past the slave's
+clocked keeper, and the access bench at ss_cold stalled there.
+
+Stalls did not all go. In the runs that followed they were at a latch
+deciding while SO falls slowly, at RD falling at the end of a bench, and once
+at the RD input driver, and their chance grows with the step cap. The benches
+now end with RD still high, each deck keeps its own step cap, and the runner
+still repeats a stalled run at a tighter cap.
 
 Trip reference at the first read
 --------------------------------
@@ -126,6 +145,15 @@ first reads' trips lie 102 mV apart at ss_cold and 122 mV at sf_cold, and the
 reads after a mode change 139 mV and 172 mV. The first figure is the tightest
 margin of the design.
 
+With the drawn core the first figure is missed again: 90 mV at ss_cold
+(trip_first without mismatch, extracted core, commit a15dc2e), with PB 47 mV
+low when B falls. The extraction puts about 30 fF of wire on pbias (7.8 fF to
+VCC, 5.3 fF to ground, 2.8 fF to the fast tap and 2.7 fF to BN, among
+others) against the 6 fF that the schematic estimated, so PB settles more
+slowly. The reads after a mode change gain from the same drawing (152 mV).
+trip_first_gap stands on the pending list with the extracted figure until
+pbias is drawn shorter.
+
 Tried and dropped, each at ss_cold in the same deck:
 
 * A cascode between the replica's N4 drains and PB. PB's small-signal
@@ -165,7 +193,40 @@ split into six runs. The simulation cost page keeps the figures.
 Low-power read charge
 ---------------------
 
-current_lp reads 3.21 uA (947 fC a read) at tt against 3 uA in the CI run. The charge has
-not yet been broken down by block. The likely share is the static current of
-the inverters and the replica, which flows through the whole 147 ns sense half
-while a '1' is held. This row stays on the pending list.
+current_lp read 3.21 uA (947 fC a read) at tt against 3 uA on the first
+landing. A copy of the whole circuit with a 0 V source in the supply of each
+block, run over four low-power reads at tt (schematic, first landing), split a
+read's charge into the controller 380 fC (212 fC of it the bit lines, which
+the source-line driver charges through the cells), the latches 287 fC, the
+sensing inverters 203 fC, the trip reference 51 fC and the row drivers 20 fC.
+The same split in fast mode gave the latches 162 fC. The difference was
+the latch's clocked input inverter, which conducted from VCC to ground for
+about 15 ns of every slow fall of SO in low-power mode.
+
+Three attempts were made, each measured at tt:
+
+* The latch takes SO on a static inverter whose pull-down sits on a diode, so
+  that it stops conducting before SO reaches mid-rail, and then a plain
+  inverter and a pass-gate latch (next note). With the drawn core this took
+  current_lp from 3.86 to 3.26 uA (961 fC a read, extracted core, commit
+  a15dc2e). It costs about 12 fC a read in fast mode.
+* The trip reference's changes for the first read raised the low-power tap by
+  10 mV, which would raise the low-power replica's current by 1.43 times, and
+  N4l was lengthened from 12 to 16 um to take most of it back. On the
+  schematic current_lp went from 3.21 to 3.31 uA (977 fC a read), so the
+  higher tap costs about 30 fC a read.
+* The drawn core's first cut added about 375 fC of wiring charge to every
+  read. The redraw that folds the controller over the middle of the sensing
+  row brought that to about 120 fC in fast mode and 160 fC in low-power mode
+  (current_fast 10.16 against 11.80 uA and current_lp 3.31 against 3.86 uA,
+  schematic against extracted, old latch; drawn core page).
+
+What is left is mostly charge that both modes pay: the bit lines and sense
+nodes (about 250 fC), the controller's own switching, the latches' return of
+DOUT to '0' at every read and the SO reset. The low-power read pays in
+addition the static current of the replica (about 155 nA over the whole
+295 ns cycle, 45 fC) and of each inverter holding a '1' (about 40 fC for
+eight). Halving the low-power branch's current would save about 40 fC, but
+needs N4l twice as long, whose gate adds about as much charge on every sense
+node, or 0.15 um wide, whose spread breaks trip_spread_lp. current_lp stays on
+the pending list at 3.26 uA.

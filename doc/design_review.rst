@@ -142,9 +142,11 @@ First landing
        not finish at any corner.
      - Blocks every whole-circuit row
      - See the simulation cost page. The sequencer's 20-stage load line is
-       gone and its slow line runs only in low-power mode, KLU replaces
-       Sparse, the step cap is 2 ns, and rshunt removes a Newton stall.
-     - cpu_s and timepoints printed by every whole-circuit bench
+       gone, its slow line is four cells and runs only in low-power mode, KLU
+       replaces Sparse, each deck keeps its own step cap, the checkerboard
+       runs in six parts, and the latch has no floating stack node.
+     - cpu_s and timepoints printed by every whole-circuit bench, and the CPU
+       table of the CI run
    * - R5
      - The pending list said "not yet simulated" for rows that ran.
      - Misleads every reader
@@ -172,9 +174,11 @@ First landing
    * - R9
      - The low-power read draws 957 fC against the 885 fC that 3 uA allows.
      - Breaks current_lp
-     - Not fixed yet (3.21 uA, 947 fC a read, in the CI run). The charge has
-       not been broken down by block.
-     - current_lp bench, listed in signoff/pending
+     - Not fixed. The charge was split by block, and the latch's crowbar
+       current while SO falls slowly was removed with a new latch, which took
+       the extracted figure from 3.86 to 3.26 uA. Three attempts and what is
+       left are in the design notes.
+     - current_lp bench, listed in signoff/pending with its extracted figure
 
 Second reading of the plan
 --------------------------
@@ -193,7 +197,8 @@ Second reading of the plan
        about 37 ns, driven only by the replica's small currents, and the
        first reads sense with P3 nearly off. No row sees it.
      - Can flip the first '1' in low-power mode
-     - Fixed. The disabled replica feet are held at VCC while RD is high, P3
+     - Fixed on the schematic, missed again with the drawn core. The
+       disabled replica feet are held at VCC while RD is high, P3
        is smaller, the divider has a quarter of its resistance, a MOS step
        moves PB at a change to fast mode, and a read starts only after RD has
        been high at a falling edge, so PB has a whole clock period (design
@@ -201,7 +206,9 @@ Second reading of the plan
      - trip_first bench at every corner: rows trip_first_fast,
        trip_first_lp, trip_change_fast, trip_change_lp (30 samples),
        trip_first_gap and trip_change_gap. Without mismatch at ss_cold the
-       gaps are 102 and 139 mV (commit e7ec416, schematic).
+       gaps are 102 and 139 mV on the schematic (commit e7ec416) and 90 and
+       152 mV with the extracted core (commit a15dc2e), where trip_first_gap
+       is listed in signoff/pending.
    * - S2
      - The phase gaps are checked only on the pre-layout sequencer. OpenROAD
        may add buffers and resize or remove delay cells, and setup and hold

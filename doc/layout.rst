@@ -26,7 +26,14 @@ their centroid with the inverters, so a linear gradient shifts P3 and N4 of
 the replica and of the inverters alike. The dummies hold P3, N4f and N4l with
 every terminal on its supply, which LVS drops.
 
-The bands, from the bottom:
+The first drawing strung the controller's logic out in one row to the right
+of the sensing row, so every control line ran the whole width and the wiring
+added about 375 fC to every read. In the drawing as committed the
+controller's logic stands in two rows folded over the middle of the sensing
+row, its tracks run over the devices between each row's nmos and pmos, BN,
+FENF and FENL run once along the sensing row, and pbias and the fast tap run
+once with a riser for each group of pins. The bands of the first drawing,
+from the bottom, were:
 
 .. list-table::
    :header-rows: 1
@@ -89,74 +96,39 @@ toward its gate, which shorts SO to SN, and LVS must catch it.
 Results
 -------
 
-From ``signoff run signoff/ameread_core.toml`` on the layout as committed:
+From ``signoff run signoff/ameread_core.toml`` at commit a15dc2e (the drawing
+as committed): no DRC violation in the kit's KLayout deck, an LVS match, the
+planted fault caught by LVS, an area of 4,830 um2, and core_trip met at the
+five corners.
+
+The same benches at tt with the schematic core (commit e7ec416, old latch),
+the first drawing and the drawing as committed (CI run of commit 814070f,
+with the new latch):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
-
-   * - Item
-     - Result
-   * - DRC, kit's KLayout deck
-     - no violation
-   * - LVS
-     - 182 devices and 47 ports match
-   * - Area
-     - 8,624 um2
-   * - Wiring capacitance, extracted
-     - 546 fF in all
-   * - core_trip, low-power trip, extracted, five corners
-     - 268.9 to 274.8 mV (80 to 320 mV)
-   * - core_trip, fast trip, extracted, five corners
-     - 140.9 to 144.6 mV
-
-The same benches at tt on the schematic and on the extracted core, each run
-with ``signoff sim signoff/ameread.toml BENCH --corner tt`` (``--schematic``
-for the first column):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 24 24 24
 
    * - Figure
      - Schematic
-     - Extracted
-     - Specification
+     - First drawing
+     - As committed
    * - access, t_dout
-     - 3.07 ns
+     - 3.18 ns
      - 4.64 ns
-     - at most 30 ns
-   * - access, CPU and timepoints
-     - 108 s, 886
-     - 108 s, 901
-     -
-   * - access, bit-line charge
-     - 186 fC
-     - 225 fC
-     -
-   * - access, latch closed before B or C rises
-     - 2.14 ns
-     - 1.76 ns
-     - at least 1 ns
+     - 4.00 ns (8.18 ns at ss_cold)
    * - current_fast
      - 10.16 uA, 749 fC a read
      - 15.24 uA, 1,124 fC a read
-     - at most 12 uA
-   * - trip_first at ss_cold, no mismatch, first-read gap
-     - 12.8 mV
-     - 9.8 mV
-     - at least 100 mV
-   * - trip_first at ss_cold, no mismatch, gap after a mode change
-     - 79.4 mV
-     - 75.4 mV
-     - at least 100 mV
+     - 11.97 uA, 883 fC a read
+   * - current_lp
+     - 3.31 uA, 977 fC a read
+     - 4.31 uA, 1,272 fC a read
+     - 3.26 uA, 961 fC a read
 
-The schematic current_fast figure is the CI run's. The extracted wiring adds
-about 375 fC to every fast read, which puts current_fast above its limit.
-The largest loads on lines that switch at every read are BN (40 fF), FENF
-(28 fF), the controller's C and A complements (25 and 21 fF), CSEL and CSELB
-(21 and 22 fF) and the two clamp gate lines (16 fF each), against the 6 fF
-that the schematic's estimated wire loads gave each control line. Each SO
-carries 4 to 5 fF of wire and each SN 7 to 8 fF, with 0.8 to 1.1 fF between
-the two. The row stands on the pending list until the controller is drawn
-more compactly or switches less charge.
+The drawing as committed meets current_fast by 0.03 uA. Its wiring still adds
+about 120 fC to a fast read, and pbias carries about 30 fF of wire (7.8 fF to
+VCC, 5.3 fF to ground, 2.8 fF to the fast tap and 2.7 fF to BN, among others)
+against the schematic's estimate of 6 fF, which slows pbias after RD rises:
+the first reads' trips lie 90 mV apart at ss_cold (trip_first without
+mismatch, commit a15dc2e) against 102 mV on the schematic (design notes).

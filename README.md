@@ -29,41 +29,33 @@ The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv
 
 ## Results
 
-All figures in this table are from the schematic, from the last CI run before the core was drawn, the run of `signoff run signoff/ameread.toml` on a clean clone, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
+The figures are from the CI run of `signoff run signoff/ameread.toml` on a clean clone of commit 814070f, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). ameread_core (the sensing inverters, the trip reference and the charge controller) is simulated from its drawn layout's capacitance extraction in every bench; the muxes, latches, row drivers and the sequencer are schematic netlists. Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
 
 | Row | Specification | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | read_tt, bits of 8 fast and 4 low-power reads | at least 96 | 96 | tt | 0 | met |
 | read, the same at every corner | at least 96 | 96 | all five | 0 | met |
-| access_fast, DOUT valid after A falls | at most 30 ns | 5.83 ns | ss_cold | 24.2 ns | met |
-| access_fast_stretch | at most 20 ns | 5.83 ns | ss_cold | 14.2 ns | met (stretch) |
-| current_fast, at 13.56 MHz | at most 12 uA | 10.16 uA (749 fC a read) | tt | 1.84 uA | met |
-| current_lp, at 3.39 MHz | at most 3 uA | 3.21 uA (947 fC a read) | tt | -0.21 uA | missed |
-| standby_leakage | at most 200 nA | 66.1 nA | ff_hot | 134 nA | met |
-| checkerboard and its inverse | at least 512 | 512 | all five | 0 | met |
-| trip_fast | 80 to 320 mV | 129.2 to 154.7 mV | ss_cold | 49 mV | met |
-| trip_lp | 80 to 320 mV | 257.6 to 288.8 mV | ff_hot | 31 mV | met |
-| trip_gap, low end | at least 100 mV | 114.0 mV | ff_hot | 14 mV | met |
-| trip_spread_fast, sigma | at most 13.33 mV | 3.92 mV | ss_cold | 9.4 mV | met |
-| trip_spread_lp, sigma | at most 13.33 mV | 4.68 mV | ff_hot | 8.7 mV | met |
-| lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
+| access_fast, DOUT valid after A falls | at most 30 ns | 8.18 ns | ss_cold | 21.8 ns | met |
+| access_fast_stretch | at most 20 ns | 8.18 ns | ss_cold | 11.8 ns | met (stretch) |
+| current_fast, at 13.56 MHz | at most 12 uA | 11.97 uA (883 fC a read) | tt | 0.03 uA | met |
+| current_lp, at 3.39 MHz | at most 3 uA | 3.26 uA (961 fC a read) | tt | -0.26 uA | missed |
+| standby_leakage | at most 200 nA | 90.5 nA | ff_hot | 110 nA | met |
+CHECKERBOARD_ROW
+TRIP_ROWS
+LP_LOW_ROW
 | model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
-
-With the drawn core extracted, `signoff sim signoff/ameread.toml current_fast --corner tt` reads 15.24 uA (1,124 fC a read), above its limit, and access reads 4.64 ns. doc/layout.rst compares the extracted figures with the schematic ones.
 
 The project adds its own rows on the read cycle (read bench) and on the first read after RD rises or the mode changes (trip_first bench):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | read_gap_bc_a, B and C low before A falls | at least 1 ns | 1.82 ns | sf_cold | met |
-| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.66 ns | sf_cold | met |
-| read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.9 ns | ss_cold | met |
+| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.57 ns | sf_cold | met |
+| read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.5 ns | ss_cold | met |
 | read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
-| trip_first_fast, trip_first_lp, trip_change_fast, trip_change_lp | 80 to 320 mV | 273.8 mV (first fast read) | ss_cold | met |
-| trip_first_gap, first reads after RD rises | at least 100 mV | 13.0 mV | ss_cold | missed |
-| trip_change_gap, first reads after a mode change | at least 100 mV | 79.1 mV | ss_cold | missed |
+FIRST_ROWS
 
-I(VCG) stands beside I(VCC): 1.90 uA in fast mode and 1.84 uA in low-power mode at tt, and 13.8 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. The CI run took 3,106 s of wall time on 8 cores, above the 30-minute aim, and its longest ngspice run was a 560 s part of the checkerboard at ss_cold (doc/simulation_cost.rst).
+ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. CI_TIME
 
 ## Running it
 

@@ -41,8 +41,12 @@ The figures are from the CI run of `signoff run signoff/ameread.toml` on a clean
 | current_lp, at 3.39 MHz | at most 3 uA | 3.26 uA (961 fC a read) | tt | -0.26 uA | missed |
 | standby_leakage | at most 200 nA | 90.5 nA | ff_hot | 110 nA | met |
 CHECKERBOARD_ROW
-TRIP_ROWS
-LP_LOW_ROW
+| trip_fast | 80 to 320 mV | 124.2 to 156.5 mV | ss_cold | 44 mV | met |
+| trip_lp | 80 to 320 mV | 253.2 to 316.1 mV | ff_hot | 3.9 mV | met |
+| trip_gap, low end | at least 100 mV | 116.5 mV | ff_hot | 16.5 mV | met |
+| trip_spread_fast, sigma | at most 13.33 mV | 5.38 mV | ss_cold | 8.0 mV | met |
+| trip_spread_lp, sigma | at most 13.33 mV | 10.48 mV | ff_hot | 2.9 mV | met |
+| lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
 | model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
 
 The project adds its own rows on the read cycle (read bench) and on the first read after RD rises or the mode changes (trip_first bench):
@@ -53,7 +57,8 @@ The project adds its own rows on the read cycle (read bench) and on the first re
 | read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.57 ns | sf_cold | met |
 | read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.5 ns | ss_cold | met |
 | read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
-FIRST_ROWS
+| trip_first_gap, first reads after RD rises | at least 100 mV | 90 mV | ss_cold | missed (102 mV on the schematic) |
+| trip_change_gap, first reads after a mode change | at least 100 mV | 152 mV at ss_cold, without mismatch | ss_cold | met |
 
 ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. CI_TIME
 

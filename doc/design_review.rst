@@ -247,10 +247,13 @@ who worked the cases on paper.
    * - C2
      - The step device's charge follows VCC, and the step needed does not. At
        1.32 V and -25 C PB overshoots, and the fast trip of that read falls.
-     - Risk to trip_change_fast
-     - Not changed. An overshoot lowers the trip, so the gap grows. At
-       sf_cold (1.32 V) the read after a change to fast trips at 106 mV
-       without mismatch, inside the window.
+     - Breaks trip_change_fast
+     - Not changed, and the case holds. An overshoot lowers the trip. On the
+       schematic the read after a change to fast tripped at 106 mV at sf_cold
+       without mismatch, but with the drawn core the CI run of commit 814070f
+       gives 72.8 mV at the 3-sigma low end there, below 80 mV. The row is
+       listed in signoff/pending. The step must follow the needed step, not
+       VCC.
      - trip_first at sf_cold, row trip_change_fast with 30 samples
    * - C3
      - PB settles from below on a few nA at ss_cold, so the first fast read

@@ -40,7 +40,7 @@ The figures are from the CI run of `signoff run signoff/ameread.toml` on a clean
 | current_fast, at 13.56 MHz | at most 12 uA | 11.97 uA (883 fC a read) | tt | 0.03 uA | met |
 | current_lp, at 3.39 MHz | at most 3 uA | 3.26 uA (961 fC a read) | tt | -0.26 uA | missed |
 | standby_leakage | at most 200 nA | 90.5 nA | ff_hot | 110 nA | met |
-CHECKERBOARD_ROW
+| checkerboard and its inverse | at least 512 | 512 | all five | 0 | met |
 | trip_fast | 80 to 320 mV | 124.2 to 156.5 mV | ss_cold | 44 mV | met |
 | trip_lp | 80 to 320 mV | 253.2 to 316.1 mV | ff_hot | 3.9 mV | met |
 | trip_gap, low end | at least 100 mV | 116.5 mV | ff_hot | 16.5 mV | met |
@@ -59,8 +59,9 @@ The project adds its own rows on the read cycle (read bench) and on the first re
 | read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
 | trip_first_gap, first reads after RD rises | at least 100 mV | 90 mV | ss_cold | missed (102 mV on the schematic) |
 | trip_change_gap, first reads after a mode change | at least 100 mV | 152 mV at ss_cold, without mismatch | ss_cold | met |
+| trip_change_fast, first fast read after a mode change, 3-sigma low end | 80 to 320 mV | 72.8 mV | sf_cold | missed |
 
-ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. CI_TIME
+ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. The CI run took 3,792 s of wall time, above the 30-minute aim, while other simulation jobs shared the same 8 cores. It ended SIGNOFF FAIL on one row that was not yet listed, trip_change_fast at sf_cold (72.8 mV at the 3-sigma low end against 80 mV), which now stands in signoff/pending; CI has not been run again since.
 
 ## Running it
 

@@ -51,10 +51,11 @@ CPU time of the CI run
 ----------------------
 
 The figures below are from the CI run of `signoff run signoff/ameread.toml`
-on a clean clone, with every run sharing the 8 cores. CPU is the longest
-finished run of the bench (one part for the checkerboard and the low-supply
-bench), all attempts is the CPU of every ngspice run of the bench, stalled
-ones included.
+on a clean clone of commit 814070f, with the drawn core's extraction in every
+bench. Other simulation jobs shared the same 8 cores during that run. CPU is
+the longest finished run of the bench (one part for the checkerboard and the
+low-supply bench), all attempts is the CPU of every ngspice run of the bench,
+stalled ones included.
 
 .. list-table::
    :header-rows: 1
@@ -69,150 +70,146 @@ ones included.
    * - read
      - tt
      - 1
-     - 488
-     - 6,949
-     - 3
-     - 1,054
+     - 319
+     - 3,960
+     - 1
+     - 319
    * - read
      - ss_cold
      - 1
-     - 309
-     - 4,097
+     - 347
+     - 3,899
      - 1
-     - 309
+     - 347
    * - read
      - ff_hot
      - 1
-     - 366
-     - 6,011
-     - 2
-     - 549
+     - 315
+     - 4,096
+     - 1
+     - 315
    * - read
      - sf_cold
      - 1
-     - 307
-     - 4,348
+     - 341
+     - 4,145
      - 1
-     - 307
+     - 341
    * - read
      - fs_hot
      - 1
-     - 263
-     - 3,940
+     - 291
+     - 3,752
      - 1
-     - 263
+     - 291
    * - access
      - tt
      - 1
-     - 75
-     - 883
+     - 90
+     - 876
      - 1
-     - 75
+     - 90
    * - access
      - ss_cold
      - 1
-     - 77
-     - 1,117
-     - 2
-     - 142
+     - 102
+     - 856
+     - 1
+     - 102
    * - access
      - ff_hot
      - 1
-     - 75
-     - 922
+     - 86
+     - 912
      - 1
-     - 75
+     - 86
    * - access
      - sf_cold
      - 1
-     - 77
-     - 931
+     - 102
+     - 927
      - 1
-     - 77
+     - 102
    * - access
      - fs_hot
      - 1
-     - 72
-     - 851
+     - 83
+     - 820
      - 1
-     - 72
+     - 83
    * - current_fast
      - tt
      - 1
-     - 233
-     - 2,926
-     - 1
-     - 233
+     - 313
+     - 3,711
+     - 2
+     - 553
    * - current_lp
      - tt
      - 1
-     - 421
-     - 6,686
+     - 468
+     - 6,194
      - 1
-     - 421
+     - 468
    * - standby
      - ff_hot
      - 1
-     - 224
-     - 6,204
+     - 106
+     - 1,146
      - 1
-     - 224
+     - 106
    * - checkerboard
      - tt
      - 6
-     - 332
-     - 25,401
-     - 6
-     - 1,913
+     - 377
+     - 25,234
+     - 7
+     - 2,135
    * - checkerboard
      - ss_cold
      - 6
-     - 560
-     - 34,773
-     - 12
-     - 3,395
+     - 401
+     - 26,148
+     - 7
+     - 2,146
    * - checkerboard
      - ff_hot
      - 6
-     - 363
-     - 27,484
-     - 7
-     - 2,098
+     - 345
+     - 25,012
+     - 6
+     - 1,847
    * - checkerboard
      - sf_cold
      - 6
-     - 365
-     - 26,710
-     - 6
-     - 2,133
+     - 405
+     - 27,345
+     - 8
+     - 2,248
    * - checkerboard
      - fs_hot
      - 6
-     - 307
-     - 24,134
-     - 6
-     - 1,807
+     - 345
+     - 25,375
+     - 7
+     - 1,878
    * - read_lp
      - tt, 0.9 V, 0 C
      - 4
-     - 121
-     - 5,255
-     - 5
-     - 541
+     - 97
+     - 4,740
+     - 4
+     - 381
    * - read_lp
      - tt, 0.9 V, 70 C
      - 4
-     - 103
-     - 4,602
+     - 93
+     - 4,669
      - 4
-     - 406
+     - 367
 
-The trip bench took 134 to 138 s a corner for its 30 samples (at most 5.7 s a
-sample) and the trip_first bench 228 to 260 s (at most 14.5 s a sample). The
-whole CI run took 3,106 s of wall time and 163 minutes of CPU, above the
-30-minute aim. The checkerboard is 63% of the CPU, and its stalled attempts
-at ss_cold alone cost 930 s. Every finished run stayed within 10 minutes, the
-longest being a checkerboard part of 560 s at ss_cold. Bringing CI to 30
-minutes needs the stalls removed at their cause (the latch) and a cheaper
-low-power read, which spends about a third of its timepoints in idle spans at the
-1 ns step cap.
+The whole-circuit runs took 14,205 s of CPU in all, and the longest finished
+run took 468 s, within 10 minutes. Six runs stalled and were finished by the
+runner at a tighter cap: current_fast at tt (at the RD input driver) and five
+checkerboard parts (one each at tt, ss_cold and fs_hot, two at sf_cold). The
+whole CI run took 3,792 s of wall time, above the 30-minute aim.

@@ -1,9 +1,10 @@
 * simulator options
-* Newton stalled at the latches' LENB and store nodes as they switched, down to
-* a step of 2.5e-21 s ("timestep too small"). rshunt ties every node to ground
-* through 1e15 ohm (under 10 pA in all), vntol and abstol are 10 uV and 10 pA,
-* far below the sense margins and the nA leakage that the benches judge, and
-* the decks cap the step at 1 ns (standby at 20 ns, in its long rests).
+* Newton stalls now and then where latches switch, down to a step of 1e-21 s
+* ("timestep too small"), and scripts/wholerun.tcl repeats such a run at a
+* smaller cap (Simulation cost, Stalled transients). rshunt ties every node to
+* ground through 1e15 ohm (under 10 pA in all), vntol and abstol are 10 uV and
+* 10 pA, far below the sense margins and the nA leakage that the benches judge,
+* and the decks cap the step at 1 ns (standby at 20 ns, in its long rests).
 .option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11
 
 * supplies, VCG through 1 kohm

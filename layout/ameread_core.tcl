@@ -629,10 +629,11 @@ foreach unit $logic_units {
 set reference [best_order $reference]
 
 # The controller folds into two rows, back to back on their pmos, the lower
-# row next to the sensing row. A net that crosses between them costs about
-# three columns of track, and so does bn, fenf or fenl that starts in the
-# upper row or a clamp gate line that ends in the lower one. bn counts three
-# times, for it switches at every read and runs on along the row.
+# row next to the sensing row. A net that crosses between them costs two
+# columns of track, a clamp gate line that ends in the lower row three, and
+# bn, fenf or fenl twelve for any pin in the upper row, which keeps their
+# drivers and the gates on bn next to the sensing row. These costs gave the
+# least wire of the sets tried.
 proc fold_cost {rows} {
     set low [lrepeat $::net_count 1e9]
     set high [lrepeat $::net_count -1e9]
@@ -657,9 +658,9 @@ proc fold_cost {rows} {
         incr row
     }
     set cost 0.0
-    foreach a $low b $high mask $used low_row $::low_row high_row $::high_row weight $::weight {
+    foreach a $low b $high mask $used low_row $::low_row high_row $::high_row {
         if {$mask == 0} continue
-        set cost [expr {$cost + $weight * ($b - $a + ($mask == 3 ? 3 : 0) + ($low_row && $mask == 2 ? 3 : 0) + ($high_row && $mask == 1 ? 3 : 0))}]
+        set cost [expr {$cost + $b - $a + ($mask == 3 ? 2 : 0) + ($low_row && ($mask & 2) ? 12 : 0) + ($high_row && $mask == 1 ? 3 : 0)}]
     }
     return $cost
 }
@@ -725,9 +726,7 @@ proc fold {units} {
     best_order $units
     set ::low_row {}
     set ::high_row {}
-    set ::weight {}
     foreach {net id} $::net_names {
-        lappend ::weight [expr {$net eq "bn" ? 3 : 1}]
         lappend ::low_row [expr {$net in {bn fenf fenl}}]
         lappend ::high_row [expr {$net in {xctrl/n3even xctrl/n3odd}}]
     }
@@ -992,8 +991,11 @@ foreach pin $pins {
     lassign $pin net x y jog side band channel
     dict lappend nets $net [list [expr {$x + $jog}] [lsearch -exact $channel_names $channel]]
 }
+# the sense nodes, the inverter outputs and pbias take their slots first
 set risers {}
-dict for {net places} $nets {
+set order [concat [lsearch -all -inline -regexp [dict keys $nets] {^(sn[0-9]|so[0-9]|pbias)}] [lsearch -all -inline -not -regexp [dict keys $nets] {^(sn[0-9]|so[0-9]|pbias)}]]
+foreach net $order {
+    set places [dict get $nets $net]
     set indices [lsort -integer -unique [lmap place $places {lindex $place 1}]]
     set base [lindex [split $net #] 0]
     set spine_index -1

@@ -8,8 +8,8 @@ reads the core's schematic (cells/ameread_core.sp and the three cells under
 it) for the devices and their nets, takes every width and length from its own
 size table, places the devices in bands and draws every wire itself. A size
 that changes in the schematic but not in the table shows up as an LVS
-mismatch. Every bench of signoff/ameread.toml simulates the core's extraction
-in place of its schematic.
+mismatch. Every bench of signoff/ameread.toml and of the crossings
+configuration simulates the core's extraction in place of its schematic.
 
 .. image:: ameread_core.png
 
@@ -23,57 +23,101 @@ The sensing row holds 14 columns in one orientation: a dummy, the eight
 inverters and the four replica units of the trip reference in the order
 S0 S1 R1 S2 S3 R2 R3 S4 S5 R4 S6 S7, and a dummy. The replica units share
 their centroid with the inverters, so a linear gradient shifts P3 and N4 of
-the replica and of the inverters alike. The dummies hold P3, N4f and N4l with
-every terminal on its supply, which LVS drops.
+the replica and of the inverters alike. A replica unit also holds the
+pull-ups of its two feet, so it takes a pitch of its own (5.0 um against
+3.9 um); the row is symmetric, so the centroids still coincide. The dummies
+hold P3, N4f and N4l with every terminal on its supply, which LVS drops.
 
-The bands, from the bottom:
+The controller's logic stands in two rows over the middle of the sensing row,
+with the trip reference's enables beside the lower row, and the sixteen
+bit-line clamps stand in one row above it, the even ones then the odd ones,
+each under its bit-line port. The bands, from the bottom:
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 45 40
+   :widths: 12 88
 
    * - Band
-     - Sensing row
-     - Right of it
-   * - r_top, r_mid, r_bot
-     - The three rhigh resistors of the tap divider, turned to lie along the row
-     -
+     - Contents
+   * - res
+     - The three rhigh resistors of the tap divider end to end, ordered so
+       that both taps fall between the outer replica units
    * - n5
      - N5f and N5l, the footers
-     - The 16 bit-line clamps N3
    * - n4
-     - N4f, and N4l turned so that its 12 um gate runs up the band
-     -
+     - N4f at the top of the band beside N4l, turned so that its 16 um gate
+       runs up the band. The pbias preset and the step capacitor in the middle
+       of the row, and the divider's foot switch at the end nearest the foot
    * - p
-     - P2, P3 and P6, in one n-well
-     - Every PMOS of the charge controller and the trip reference
-   * - nl
-     -
-     - Every other NMOS, each above the PMOS next to it in the netlist
+     - P2, P3 and P6 of each inverter, P2, P3 and the two pull-ups of each
+       replica unit, and in the middle the replica's head and the pull-ups'
+       supply, all in one n-well
+   * - nl, pl
+     - The lower logic row: each pmos over the nmos that shares its gate, and
+       the trip reference's enables to the side of the divider's foot
+   * - pl2, nl2
+     - The upper logic row, back to back with the lower one on its pmos
+   * - n3
+     - The bit-line clamps N3
 
-P3 and P6 are flipped so that their drains face down, and N4f has its gate
-contact on top. SN and SO of each inverter then both meet in the channels
-between n4 and p, and the riser that joins each one's two channels is at most
-5.5 um long. Substrate and well ties sit at both ends and in the middle of the
-sensing row and every 8 um along the logic.
+The order of the logic is found by the script. An nmos stack keeps its
+columns together, from the output down. A local search moves blocks of
+columns wherever the total span of the nets shrinks, the single row is then
+folded in two, and a further search, restarted from twenty perturbed folds
+with a fixed seed, charges extra for a net that crosses between the rows, for
+bn, fenf or fenl in the upper row and for a clamp gate line that ends in the
+lower one.
 
 Wiring
 ------
 
-Each band has a routing channel below it and one above it. A device's source
-and drain rise on metal1 to a via line beside the band and enter a channel on
-metal2, and a gate leaves the generator's own via on metal2. Every net takes
-one metal3 track in each channel that it reaches, packed by the left edge at a
-0.64 um pitch, and one metal4 riser joins its tracks in different channels,
-placed where it adds least track. A sense node keeps two free riser slots and
-one free track from any inverter output, because the inverter's gain
-multiplies their coupling while the output falls. The ports are labelled on
-their metal3 tracks.
+Each band of the sensing row has a routing channel below it and one above
+it. A device's source and drain rise on metal1 to a via line beside the band
+and enter a channel on metal2, and a gate leaves the generator's own via on
+metal2. Every net takes one metal3 track in each channel that it reaches,
+packed by the left edge at a 0.64 um pitch, and one metal4 riser joins its
+tracks in different channels. A turned N4l keeps its gate contact at the
+middle of its length and takes a via of the script's own there, which saves
+the sense node a 16 um bar of metal2.
 
-Magic writes an rhigh without EXTBlock and nSD, which the deck needs to see a
-resistor, so layout/rhigh_marks.py copies the pSD of each rhigh onto both
-layers as the kit's PCell draws them. ``make layout`` builds
-build/layout/ameread_core.gds, and ``make views`` includes it.
+The two logic rows share one routing region each, between the row's nmos and
+its pmos, whose tracks run over the devices from one row of device centres
+to the other. Every gate and every output of the row meets there: each
+drain steps 0.45 um away from its gate before it passes the gate's contact,
+and its via stands at the device. The two devices of a column line up by
+their gates, which share a net, and an output is the drain of both. The
+sources go to the supply channels outside the rows, and the node inside an
+nmos stack is a metal1 strap between its two neighbouring pins.
+
+Some nets keep room from the others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Net
+     - Rule
+   * - bn, fenf, fenl
+     - One track along the row, the nearest to its band, with two free tracks
+       on either side, and a riser where the logic meets the row
+   * - pbias
+     - One track along the row in the channel above p, one free track on
+       either side, and a riser of its own from each replica unit and from
+       the middle of the row. The fast tap runs once along the channel above
+       n4 in the same way
+   * - sn, so
+     - A sense node keeps one free track and two free riser slots from any
+       inverter output, because the inverter's gain multiplies their
+       coupling as the output falls. The outputs take the tracks nearest the
+       bands, then the sense nodes
+   * - sn, so, pbias risers
+     - Placed first, two free slots from every other riser
+
+The ports are labelled on their metal3 tracks. Magic writes an rhigh without
+EXTBlock and nSD, which the deck needs to see a resistor, so
+layout/rhigh_marks.py copies the pSD of each rhigh onto both layers as the
+kit's PCell draws them. ``make layout`` builds build/layout/ameread_core.gds,
+and ``make views`` includes it.
 
 Checks
 ------
@@ -84,7 +128,7 @@ core alone, the low-power trip point of inverter 0 in benches/core_trip.sp.
 That deck drives RD, MS, A, B, C and CS through sg13g2_buf_2, feeds VCG
 through 1 kohm and loads each SO with an sg13g2_inv_1. Its planted fault
 (tests/cases/faults/core_drain_jog.patch) jogs the drain of each turned N4l
-toward its gate, which shorts SO to SN, and LVS must catch it.
+toward the wire of its gate, which shorts SO to SN, and LVS must catch it.
 
 Results
 -------
@@ -93,26 +137,68 @@ From ``signoff run signoff/ameread_core.toml`` on the layout as committed:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 45 55
 
    * - Item
      - Result
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - 182 devices and 47 ports match
+     - 192 devices and 47 ports match
+   * - Planted fault
+     - caught by LVS (SO shorted to SN)
    * - Area
-     - 8,624 um2
+     - 4,932 um2
    * - Wiring capacitance, extracted
-     - 546 fF in all
+     - 472 fF in all
    * - core_trip, low-power trip, extracted, five corners
-     - 268.9 to 274.8 mV (80 to 320 mV)
+     - 276.6 to 280.9 mV (80 to 320 mV)
    * - core_trip, fast trip, extracted, five corners
-     - 140.9 to 144.6 mV
+     - 139.6 to 143.0 mV
 
-The same benches at tt on the schematic and on the extracted core, each run
-with ``signoff sim signoff/ameread.toml BENCH --corner tt`` (``--schematic``
-for the first column):
+Wire capacitance of the lines that switch in a read, from Magic's extraction
+of the first drawing and of this one (each net's own wiring, to ground and to
+every other net):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - First drawing
+     - This drawing
+   * - bn
+     - 39.8 fF
+     - 20.2 fF
+   * - fenf, fenl
+     - 28.1 fF, 25.1 fF
+     - 10.8 fF, 12.3 fF
+   * - C and A complements
+     - 25.1 fF, 21.0 fF
+     - 7.8 fF, 6.8 fF
+   * - csel, cselb
+     - 21.3 fF, 21.9 fF
+     - 5.8 fF, 5.8 fF
+   * - Clamp gate lines
+     - 16.4 fF, 15.8 fF
+     - 4.0 fF, 4.0 fF
+   * - All 33 switching nets of the controller, summed
+     - 312.9 fF
+     - 107.1 fF
+   * - The same, coupling between two of them counted once
+     - 224.5 fF
+     - 84.5 fF
+   * - Each so, each sn
+     - 4.2 to 5.4 fF, 6.8 to 7.8 fF
+     - 2.9 to 3.3 fF, 6.2 to 6.9 fF
+   * - pbias, fast tap, low-power tap
+     - 46.2 fF, 31.8 fF, 33.4 fF
+     - 29.5 fF, 28.7 fF, 28.5 fF
+
+The benches at tt, each run with ``signoff sim signoff/ameread.toml BENCH
+--corner tt`` on the extracted core (``--schematic`` for the first column).
+CPU is ngspice's own time for the attempt that finished, and in parentheses
+with an earlier attempt that stalled and was run again with a smaller step:
 
 .. list-table::
    :header-rows: 1
@@ -122,41 +208,63 @@ for the first column):
      - Schematic
      - Extracted
      - Specification
-   * - access, t_dout
-     - 3.07 ns
-     - 4.64 ns
-     - at most 30 ns
-   * - access, CPU and timepoints
-     - 108 s, 886
-     - 108 s, 901
-     -
-   * - access, bit-line charge
-     - 186 fC
-     - 225 fC
-     -
-   * - access, latch closed before B or C rises
-     - 2.14 ns
-     - 1.76 ns
-     - at least 1 ns
    * - current_fast
-     - 10.16 uA, 749 fC a read
-     - 15.24 uA, 1,124 fC a read
+     - 9.93 uA, 732 fC a read
+     - 11.66 uA, 860 fC a read
      - at most 12 uA
-   * - trip_first at ss_cold, no mismatch, first-read gap
-     - 12.8 mV
-     - 9.8 mV
-     - at least 100 mV
-   * - trip_first at ss_cold, no mismatch, gap after a mode change
-     - 79.4 mV
-     - 75.4 mV
-     - at least 100 mV
+   * - current_fast, CPU
+     - 270 s
+     - 292 s (455 s)
+     -
+   * - current_lp
+     - 3.25 uA, 960 fC a read
+     - 3.82 uA, 1,126 fC a read
+     - at most 3 uA
+   * - current_lp, CPU
+     - 446 s
+     - 484 s
+     -
+   * - access, t_dout
+     - 3.21 ns
+     - 4.19 ns
+     - at most 30 ns
+   * - access, CPU
+     - 87 s
+     - 108 s (183 s)
+     -
 
-The schematic current_fast figure is the CI run's. The extracted wiring adds
-about 375 fC to every fast read, which puts current_fast above its limit.
-The largest loads on lines that switch at every read are BN (40 fF), FENF
-(28 fF), the controller's C and A complements (25 and 21 fF), CSEL and CSELB
-(21 and 22 fF) and the two clamp gate lines (16 fF each), against the 6 fF
-that the schematic's estimated wire loads gave each control line. Each SO
-carries 4 to 5 fF of wire and each SN 7 to 8 fF, with 0.8 to 1.1 fF between
-the two. The row stands on the pending list until the controller is drawn
-more compactly or switches less charge.
+trip_first at ss_cold on the extracted core, with ``--samples 0`` for the
+gaps and with the rows' 30 samples for the trip points:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Row
+   * - First read after RD rises, gap
+     - 106.8 mV
+     - 90.4 mV
+     - at least 100 mV
+   * - First read after a mode change, gap
+     - 148.0 mV
+     - 104.3 mV
+     - at least 100 mV
+   * - First fast read, 3-sigma ends
+     -
+     - 173.3 to 202.7 mV
+     - 80 to 320 mV
+   * - First low-power read, 3-sigma ends
+     -
+     - 256.7 to 298.0 mV
+     - 80 to 320 mV
+
+The extracted wiring adds 128 fC to every fast read: the controller's lines,
+the sense nodes, which the bit lines charge, and the inverter outputs, which
+every '1' discharges. The first read after RD rises and the first after a
+change to fast mode trip higher than on the schematic, because pbias starts
+further from its settled level. The drawn pbias carries 30 fF of wire where
+the schematic assumed 6 fF, which slows its rise from the preset and dilutes
+the step that the step capacitor gives it at a mode change.

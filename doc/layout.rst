@@ -209,28 +209,28 @@ with an earlier attempt that stalled and was run again with a smaller step:
      - Extracted
      - Specification
    * - current_fast
-     - 9.93 uA, 732 fC a read
-     - 11.66 uA, 860 fC a read
+     - 10.12 uA, 747 fC a read
+     - 11.76 uA, 868 fC a read
      - at most 12 uA
    * - current_fast, CPU
-     - 270 s
-     - 292 s (455 s)
+     - 245 s
+     - 279 s
      -
    * - current_lp
-     - 3.25 uA, 960 fC a read
-     - 3.82 uA, 1,126 fC a read
+     - 2.85 uA, 841 fC a read
+     - 3.22 uA, 950 fC a read
      - at most 3 uA
    * - current_lp, CPU
-     - 446 s
-     - 484 s
+     - 351 s
+     - 516 s (913 s)
      -
    * - access, t_dout
-     - 3.21 ns
-     - 4.19 ns
+     - 3.03 ns
+     - 3.95 ns
      - at most 30 ns
    * - access, CPU
-     - 87 s
-     - 108 s (183 s)
+     - 88 s
+     - 91 s
      -
 
 trip_first at ss_cold on the extracted core, with ``--samples 0`` for the
@@ -254,14 +254,14 @@ gaps and with the rows' 30 samples for the trip points:
      - at least 100 mV
    * - First fast read, 3-sigma ends
      -
-     - 173.3 to 202.7 mV
+     - 170.6 to 202.6 mV
      - 80 to 320 mV
    * - First low-power read, 3-sigma ends
      -
-     - 256.7 to 298.0 mV
+     - 254.9 to 301.5 mV
      - 80 to 320 mV
 
-The extracted wiring adds 128 fC to every fast read: the controller's lines,
+The extracted wiring adds 121 fC to every fast read: the controller's lines,
 the sense nodes, which the bit lines charge, and the inverter outputs, which
 every '1' discharges. The first read after RD rises and the first after a
 change to fast mode trip higher than on the schematic, because pbias starts

@@ -25,7 +25,7 @@ S0 S1 R1 S2 S3 R2 R3 S4 S5 R4 S6 S7, and a dummy. The replica units share
 their centroid with the inverters, so a linear gradient shifts P3 and N4 of
 the replica and of the inverters alike. A replica unit also holds the
 pull-ups of its two feet, so it takes a pitch of its own (5.0 um against
-3.9 um); the row is symmetric, so the centroids still coincide. The dummies
+3.9 um). The row is symmetric, so the centroids still coincide. The dummies
 hold P3, N4f and N4l with every terminal on its supply, which LVS drops.
 
 The controller's logic stands in two rows over the middle of the sensing row,

@@ -17,7 +17,7 @@ build/bench/%.sp build/bench/%.ctl: scripts/benchgen.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< $* $@
 
-check: check-reads check-parts
+check: check-seq check-reads check-parts
 
 check-parts:
 	tclsh tests/run_parts.tcl

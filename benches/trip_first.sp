@@ -9,15 +9,16 @@ vhalf half 0 {vdd/2}
 vvcg vcgsrc 0 {vcg}
 rvcg vcgsrc vcg 1k
 
-* rd rises at 5 ns and the mode changes at 9 ns. a read starts only after rd has been high at a
-* falling clock edge, so b and c fall at least a clock period after rd: 73 ns in a fast first read and
-* 295 ns in a low-power one. after a mode change they fall 29 ns after ms in a change to fast and
-* 141 ns after it in a change to low power. the cases differ only in these sources, altered between the runs.
+* rd rises at 5 ns and the mode changes at 9 ns. a read starts only after rd has been high, and ms
+* equal to the mode pin, at two falling clock edges, so b and c fall at least two clock periods after
+* rd: 147 ns in a fast first read and 590 ns in a low-power one. after a mode change they fall 176 ns
+* after ms in a change to fast and 731 ns after it in a change to low power. the cases differ only in
+* these sources, altered between the runs.
 vrd rd 0 pwl(0 0 5n 0 5.2n {vdd})
 vms ms 0 pwl(0 {vdd} 9n {vdd} 9.2n {vdd})
-va a 0 pwl(0 {vdd} 79n {vdd} 79.2n 0)
-vb b 0 pwl(0 {vdd} 78n {vdd} 78.2n 0)
-vc c 0 pwl(0 {vdd} 78n {vdd} 78.2n 0)
+va a 0 pwl(0 {vdd} 153n {vdd} 153.2n 0)
+vb b 0 pwl(0 {vdd} 152n {vdd} 152.2n 0)
+vc c 0 pwl(0 {vdd} 152n {vdd} 152.2n 0)
 
 * core with the trip reference, sense nodes and bit lines at ground
 xcore a b c rd 0 ms vcg sl0 sl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -65,8 +66,8 @@ cdout_tolp dout_tolp 0 10f
 save v(xcore.pbias) v(half) v(so_settledfast) v(so_firstfast) v(so_tofast) v(so_settledlp) v(so_firstlp) v(so_tolp)
 
 * first read after rd rises, fast mode
-tran 0.1n 78n 0 0.5n
-meas tran pb_first_fast find v(xcore.pbias) at=78n
+tran 0.1n 152n 0 2n
+meas tran pb_first_fast find v(xcore.pbias) at=152n
 set pb_first_fast = "$&pb_first_fast"
 let level = v(half)[0]
 set vhalf = "$&level"
@@ -75,32 +76,32 @@ set vfull = "$&level"
 
 * first read after rd rises, low-power mode
 alter @vms[pwl] = [ 0 0 9n 0 9.2n 0 ]
-alter @va[pwl] = [ 0 $vfull 301n $vfull 301.2n 0 ]
-alter @vb[pwl] = [ 0 $vfull 300n $vfull 300.2n 0 ]
-alter @vc[pwl] = [ 0 $vfull 300n $vfull 300.2n 0 ]
-tran 0.1n 300n 0 0.5n
-meas tran pb_first_lp find v(xcore.pbias) at=300n
+alter @va[pwl] = [ 0 $vfull 596n $vfull 596.2n 0 ]
+alter @vb[pwl] = [ 0 $vfull 595n $vfull 595.2n 0 ]
+alter @vc[pwl] = [ 0 $vfull 595n $vfull 595.2n 0 ]
+tran 0.1n 595n 0 2n
+meas tran pb_first_lp find v(xcore.pbias) at=595n
 set pb_first_lp = "$&pb_first_lp"
 
 * first read after a change to fast mode
 alter @vrd[pwl] = [ 0 $vfull 5n $vfull 5.2n $vfull ]
 alter @vms[pwl] = [ 0 0 9n 0 9.2n $vfull ]
-alter @va[pwl] = [ 0 $vfull 39n $vfull 39.2n 0 ]
-alter @vb[pwl] = [ 0 $vfull 38n $vfull 38.2n 0 ]
-alter @vc[pwl] = [ 0 $vfull 38n $vfull 38.2n 0 ]
-tran 0.1n 38n 0 0.5n
-meas tran pb_tofast find v(xcore.pbias) at=38n
+alter @va[pwl] = [ 0 $vfull 186n $vfull 186.2n 0 ]
+alter @vb[pwl] = [ 0 $vfull 185n $vfull 185.2n 0 ]
+alter @vc[pwl] = [ 0 $vfull 185n $vfull 185.2n 0 ]
+tran 0.1n 185n 0 2n
+meas tran pb_tofast find v(xcore.pbias) at=185n
 set pb_tofast = "$&pb_tofast"
 let pb_start = v(xcore.pbias)[0]
 set pb_settled_lp = "$&pb_start"
 
 * first read after a change to low-power mode
 alter @vms[pwl] = [ 0 $vfull 9n $vfull 9.2n 0 ]
-alter @va[pwl] = [ 0 $vfull 151n $vfull 151.2n 0 ]
-alter @vb[pwl] = [ 0 $vfull 150n $vfull 150.2n 0 ]
-alter @vc[pwl] = [ 0 $vfull 150n $vfull 150.2n 0 ]
-tran 0.1n 150n 0 0.5n
-meas tran pb_tolp find v(xcore.pbias) at=150n
+alter @va[pwl] = [ 0 $vfull 741n $vfull 741.2n 0 ]
+alter @vb[pwl] = [ 0 $vfull 740n $vfull 740.2n 0 ]
+alter @vc[pwl] = [ 0 $vfull 740n $vfull 740.2n 0 ]
+tran 0.1n 740n 0 2n
+meas tran pb_tolp find v(xcore.pbias) at=740n
 set pb_tolp = "$&pb_tolp"
 let pb_start = v(xcore.pbias)[0]
 set pb_settled_fast = "$&pb_start"

@@ -28,13 +28,6 @@ xn_div foot rd vss vss sg13_lv_nmos w=16u l=0.13u ng=1 $ wide so its resistance 
 xp_head rep rdb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 $ cuts the diodes off while rd is low
 xn_pre pbias rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds pbias low so it settles from below
 
-* pbias step at a mode change
-* At the cold corners the fast replica runs on a fifth of the low-power current, so pbias must rise
-* about 45 mV when the mode changes to fast, which it cannot do in 29 ns on a few nA. The gate charge
-* of this device, moved by enf, steps pbias most of the way; at the warm corners the replica's own
-* current takes up any excess within a few ns.
-xc_step enf pbias enf vss sg13_lv_nmos w=1u l=0.5u ng=1
-
 * disabled branch feet held at vcc while rd is high
 * A floating foot charged through its n4 from pbias, a load as large as the replica's own current
 * that kept pbias from settling for 400 ns at ss_cold.

@@ -359,7 +359,7 @@ First read after RD rises
 -------------------------
 
 trip_first_gap is missed at every crossing. The first fast read after RD
-rises trips 34 to 76 mV above the settled fast trip, because PB is still
+rises trips 34 to 76 mV above the settled fast trip, because pbias is still
 57 to 113 mV low when B falls. The taps rest at VCG while RD is low and
 settle through the rhigh divider after RD rises, so the first fast trip moves
 with the divider's resistance. With typical transistors it reaches 212 mV at
@@ -370,7 +370,7 @@ pending list until the trip reference settles faster. No bench or measurement
 fault was found.
 
 The first reads after a mode change meet trip_change_gap at every crossing,
-but only by 1.7 mV at fs_cold (101.7 mV). PB lags the change to fast mode
+but only by 1.7 mV at fs_cold (101.7 mV). pbias lags the change to fast mode
 there by 33 mV.
 
 Phase order

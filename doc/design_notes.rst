@@ -99,25 +99,25 @@ Trip reference at the first read
 --------------------------------
 
 The first read after RD rises, and the first after a mode change, senses
-with PB away from its level, and the original ramp bench could not show it:
+with pbias away from its level, and the original ramp bench could not show it:
 at a bit line's slope the output's delay puts the crossing 100 mV or more
 past the trip, where N4's current alone decides. The trip_first bench reads
-each case's trip from probe inverters biased at the PB that the core had as B
+each case's trip from probe inverters biased at the pbias that the core had as B
 fell. On the first landed trip reference, with B falling 36 ns after RD, the
 first fast read at ss_cold tripped at 264 mV against 141 mV settled, so the
 first reads' trips lay 13 mV apart, and the reads after a mode change 79 mV.
 
 The causes were found with a deck of the core alone at ss_cold, RD rising at
-5 ns, and PB printed against time, and then weighed one at a time:
+5 ns, and pbias printed against time, and then weighed one at a time:
 
 * The disabled branch of each replica unit had a floating foot. It charged
-  through its N4 from PB for about 400 ns after RD rose or the mode changed
+  through its N4 from pbias for about 400 ns after RD rose or the mode changed
   (the low-power feet rose from 0 to 0.15 V), a load as large as the
   replica's own current at ss_cold, where the fast replica carries 5.6 nA
   in all. Each disabled foot is now held at VCC by a PMOS pair that conducts
-  only while RD is high. PB's error 36 ns after RD fell from 141 to 117 mV.
-* PB carries up to 90 fF while it is low, most of it the P3 gates in
-  inversion (an AC run at a forced PB gave 90 fF at 0.55 V and 44 fF at the
+  only while RD is high. pbias's error 36 ns after RD fell from 141 to 117 mV.
+* pbias carries up to 90 fF while it is low, most of it the P3 gates in
+  inversion (an AC run at a forced pbias gave 90 fF at 0.55 V and 44 fF at the
   settled 0.745 V). P3 went from 0.7/1 um to 0.5/0.7 um in the inverters and
   the replica.
 * The taps rest at VCG and settled through about 275 kohm of rhigh loaded by
@@ -125,43 +125,84 @@ The causes were found with a deck of the core alone at ss_cold, RD rising at
   now a quarter of that resistance, rhigh 1 um wide over the same area so that
   its matching holds, and the taps are within 0.5 mV by then. It draws
   8 uA from VCG while RD is high (I(VCG) 7.96 uA in current_fast at tt).
-* With those three, PB was still 45 to 50 mV low 36 ns after RD at ss_cold,
+* With those three, pbias was still 45 to 50 mV low 36 ns after RD at ss_cold,
   because the approach from below is limited by the replica's few nA. The
-  sequencer now starts a read only at a rising edge after RD has been high at
-  a falling edge, so B falls at least one clock period after RD rises
-  (73.75 ns in fast mode, 295 ns in low-power mode). At 73 ns PB is 35 mV low
-  and the first fast read trips at 174 mV.
+  sequencer then started a read only at a rising edge after RD had been high
+  at a falling edge, so that B fell at least one clock period after RD rose
+  (73.75 ns in fast mode, 295 ns in low-power mode). At 73 ns pbias was 35 mV
+  low and the first fast read tripped at 174 mV.
 * The low-power tap was raised from 267 to 277 mV to widen the gap, with N4l
   lengthened from 12 to 16 um so that its current stays near the old one.
 * At the cold corners the fast replica carries about a fifth of the
-  low-power replica's current, so PB must rise about 45 mV at a change to
-  fast mode and cannot in 29 ns (41 mV short at ss_cold). A MOS step device
-  (NMOS 1 um by 0.5 um, gate on PB, source and drain on the fast enable)
-  moves PB by the gate charge when the enable switches. At the warm corners
-  the replica's current takes up any excess within a few ns.
+  low-power replica's current, so pbias must rise about 45 mV at a change to
+  fast mode and could not in the 29 ns from MS to B (41 mV short at ss_cold).
+  A MOS step device (NMOS 1 um by 0.5 um, gate on pbias, source and drain on the
+  fast enable) moved pbias by its gate charge when the enable switched.
 
 With all of these (commit e7ec416, trip_first without mismatch, schematic) the
-first reads' trips lie 102 mV apart at ss_cold and 122 mV at sf_cold, and the
-reads after a mode change 139 mV and 172 mV. The first figure is the tightest
-margin of the design.
+first reads' trips lay 102 mV apart at ss_cold and 122 mV at sf_cold, and the
+reads after a mode change 139 mV and 172 mV.
 
-With the drawn core the first figure is missed again: 90 mV at ss_cold
-(trip_first without mismatch, extracted core, commit a15dc2e), with PB 47 mV
-low when B falls. The extraction puts about 30 fF of wire on pbias (7.8 fF to
-VCC, 5.3 fF to ground, 2.8 fF to the fast tap and 2.7 fF to BN, among
-others) against the 6 fF that the schematic estimated, so PB settles more
-slowly. The reads after a mode change gain from the same drawing (152 mV).
-trip_first_gap stands on the pending list with the extracted figure until
-pbias is drawn shorter.
+The drawn core missed twice. With its extraction the first reads' trips lay
+90 mV apart at ss_cold (trip_first without mismatch, commit a15dc2e), with pbias
+47 mV low when B fell. The extraction puts about 30 fF of wire on pbias
+(7.8 fF to VCC, 5.3 fF to ground, 2.8 fF to the fast tap and 2.7 fF to BN,
+among others) against the 6 fF that the schematic estimated. And the CI run of
+commit 814070f gave the first fast read after a change to fast 72.8 mV at the
+3-sigma low end at sf_cold, below 80 mV: the step device's charge follows
+VCC, the step that pbias needs does not, and at 1.32 V pbias overshot by 45 mV,
+which no current at -25 C takes back in 29 ns.
+
+Both were fixed by time rather than charge. pbias settles from below by the
+replica's diode, whose excess current falls exponentially with the error,
+so the error shrinks by about nVt ln 2 (some 20 mV) each time the wait
+doubles, whatever the starting level. The step device was removed, and the
+sequencer now starts a read only at a rising edge that follows two falling
+edges with RD high, and the edge that takes a new mode drops its read and
+restarts that count. B falls at least two clock periods after RD rises
+(147 ns in fast mode) and about 176 ns after MS changes to fast. The
+trip_first bench without mismatch, extracted core after the change, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pbias error, first fast read
+     - First reads' gap
+     - pbias error, first read after a change to fast
+     - Gap after a change
+   * - ss_cold
+     - -25 mV
+     - 111 mV
+     - -16 mV
+     - 121 mV
+   * - sf_cold
+     - -8 mV
+     - 128 mV
+     - -4 mV
+     - 132 mV
+   * - tt, ff_hot, fs_hot
+     - 0 mV
+     - 136 to 138 mV
+     - 0 mV
+     - 136 to 138 mV
+
+Waits of three and four periods were simulated at ss_cold on the previous
+drawing, with the step device's terminals tied to ground and B moved in the
+same bench: the first reads' gap was 109, 118 and 124 mV for two, three and
+four periods. Two periods
+keep the first byte after RD within 3 periods of the clock, and the gap keeps
+11 mV of margin. The reviewer's findings on this change are rows D1 to D12 of
+the design review.
 
 Tried and dropped, each at ss_cold in the same deck:
 
-* A cascode between the replica's N4 drains and PB. PB's small-signal
+* A cascode between the replica's N4 drains and pbias. pbias's small-signal
   capacitance fell from 27 to 16 fF, but the first read did not improve,
   because the cascode's source moves by hundreds of mV while the taps settle.
 * Six, eight or twelve replica units. The taps carry more N4 gate and settle
   later, and the first read gained nothing.
-* N4f of 6 um. PB's error at 36 ns fell from 45 to 29 mV, but current_fast
+* N4f of 6 um. pbias's error at 36 ns fell from 45 to 29 mV, but current_fast
   rose from 10.16 to 12.32 uA at tt (908 fC a read), over its limit.
 * N4l 0.15 um wide, with P3 of 0.35/0.5 um. The low-power trip's sigma rose
   to 15.5 mV at ff_hot,
@@ -170,7 +211,7 @@ Tried and dropped, each at ss_cold in the same deck:
 * Each disabled foot tied to its own tap instead of VCC. The disabled fast N4
   then has no gate drive but still leaks at ff_hot, and the low-power trip
   rose to 305 mV there.
-* The divider cut at its top, so that the taps rise from ground. PB still
+* The divider cut at its top, so that the taps rise from ground. pbias still
   settled from below, 55 mV low at 36 ns.
 
 An earlier repair that cut the divider at its top with an 8 um PMOS whose well

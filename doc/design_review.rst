@@ -154,7 +154,7 @@ First landing
        did not finish.
      - signoff/pending, printed by CI
    * - R6
-     - The first read after RD rises senses with PB unsettled (93 mV low at
+     - The first read after RD rises senses with pbias unsettled (93 mV low at
        ss_cold), and nothing judged it.
      - Can flip the first '1' in low-power mode
      - See case S1 below.
@@ -193,22 +193,20 @@ Second reading of the plan
      - Fix, or reason for none
      - Test or run
    * - S1
-     - With RD low the replica is off. When RD rises PB must settle within
+     - With RD low the replica is off. When RD rises pbias must settle within
        about 37 ns, driven only by the replica's small currents, and the
        first reads sense with P3 nearly off. No row sees it.
      - Can flip the first '1' in low-power mode
-     - Fixed on the schematic, missed again with the drawn core. The
-       disabled replica feet are held at VCC while RD is high, P3
-       is smaller, the divider has a quarter of its resistance, a MOS step
-       moves PB at a change to fast mode, and a read starts only after RD has
-       been high at a falling edge, so PB has a whole clock period (design
-       notes). The sequencer change went through its own review (below).
+     - Fixed. The disabled replica feet are held at VCC while RD is high,
+       P3 is smaller and the divider has a quarter of its resistance. A read
+       starts only after two falling clock edges with RD high, and a mode
+       change drops its read and restarts that count, so pbias has two clock
+       periods (design notes). Both sequencer changes went through their own
+       review (below).
      - trip_first bench at every corner: rows trip_first_fast,
        trip_first_lp, trip_change_fast, trip_change_lp (30 samples),
        trip_first_gap and trip_change_gap. Without mismatch at ss_cold the
-       gaps are 102 and 139 mV on the schematic (commit e7ec416) and 90 and
-       152 mV with the extracted core (commit a15dc2e), where trip_first_gap
-       is listed in signoff/pending.
+       gaps are 111 and 121 mV with the extracted core after the change.
    * - S2
      - The phase gaps are checked only on the pre-layout sequencer. OpenROAD
        may add buffers and resize or remove delay cells, and setup and hold
@@ -241,26 +239,31 @@ who worked the cases on paper.
        first read is in fast mode. MS changes only when that read starts, so
        the reference has 29 ns, as at any mode change.
      - Risk to trip_change_gap
-     - Already handled: this is the mode-change case, which the step device
-       serves. MS resets to low-power mode.
+     - Already handled: this is the mode-change case. MS resets to
+       low-power mode. Since the second change MS follows the mode pin while
+       the clock runs, and a change taken after RD rises waits like any
+       other.
      - trip_first bench, rows trip_change_fast and trip_change_gap
    * - C2
      - The step device's charge follows VCC, and the step needed does not. At
-       1.32 V and -25 C PB overshoots, and the fast trip of that read falls.
+       1.32 V and -25 C pbias overshoots, and the fast trip of that read falls.
      - Breaks trip_change_fast
      - Not changed, and the case holds. An overshoot lowers the trip. On the
        schematic the read after a change to fast tripped at 106 mV at sf_cold
        without mismatch, but with the drawn core the CI run of commit 814070f
        gives 72.8 mV at the 3-sigma low end there, below 80 mV. The row is
        listed in signoff/pending. The step must follow the needed step, not
-       VCC.
+       VCC. Later fixed by removing the step device and waiting two clock
+       periods after a mode change (D rows below). Without mismatch the read
+       after a change to fast now trips at 146 mV at sf_cold.
      - trip_first at sf_cold, row trip_change_fast with 30 samples
    * - C3
-     - PB settles from below on a few nA at ss_cold, so the first fast read
+     - pbias settles from below on a few nA at ss_cold, so the first fast read
        still trips high.
      - Risk to trip_first_gap
-     - Accepted with its margin. PB is 35 mV low when B falls and the gap is
-       102 mV at ss_cold. This is the design's tightest margin.
+     - Accepted with its margin, then missed with the drawn core (90 mV).
+       With the wait of two periods pbias is 25 mV low when B falls and the
+       gap is 111 mV at ss_cold, extracted.
      - trip_first bench, row trip_first_gap
    * - C4
      - read_q and the captured address had no reset, so a reset with RD high
@@ -270,7 +273,7 @@ who worked the cases on paper.
        and the outputs have reset values.
      - The Icarus reset test is not built yet.
    * - C5
-     - With PB grounded in standby, the replica's diode P3 could draw current
+     - With pbias grounded in standby, the replica's diode P3 could draw current
        from VCC through P2 on a tap at VCG.
      - Wrong
      - The replica's supply is cut by a PMOS on RD's complement.
@@ -283,7 +286,7 @@ who worked the cases on paper.
        current_fast at tt), and the foot switch is 16 um wide.
      - current_fast and current_lp benches
    * - C7
-     - Eight outputs falling through P3's drain overlap move PB by an
+     - Eight outputs falling through P3's drain overlap move pbias by an
        estimated 20 to 30 mV, which raises the trip of the bits still
        deciding.
      - Minor
@@ -296,3 +299,116 @@ who worked the cases on paper.
      - Minor
      - Stated in the README beside the modes.
      -
+
+Review of the second change
+---------------------------
+
+The removal of the step device and the wait of two clock periods after RD
+rises and after a mode change went to a second reviewer, who had only the
+specification and a description of the change and worked on paper. Its
+description used an asynchronous clear from the comparison of the captured
+mode with MS. D1, D5 and D7 led to a synchronous design: the mode pin is
+compared with the captured mode at the rising edge, the read of that edge is
+dropped, and a flop holds the second stage of the count for the next falling
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The mode-change guard rests on a clear pulse as wide as the delay
+       between the captured mode and MS. If it is too short, the read at the
+       next falling edge runs with pbias unsettled, and no check bounds the
+       pulse.
+     - High
+     - Fixed. The change is found synchronously at the rising edge, with no
+       pulse.
+     - tests/cases/seq_tb.sv in make check (no read at the edge that changes
+       MS, B at least 1.9 periods after MS changes), and the read bench's
+       change to low-power mode at every corner on the synthesised netlist.
+   * - D2
+     - The first fast read trips higher and is the slowest read, and the
+       30 ns row may time only settled reads.
+     - High
+     - Already handled. The access bench times every read, the first after RD
+       rises too, and takes the worst. The read after a change to fast has
+       the smaller pbias error (16 against 25 mV at ss_cold) and is not
+       timed.
+     - access bench, 8.18 ns at ss_cold in the CI run of commit 814070f
+   * - D3
+     - The margins are given at one corner and one direction of change, the
+       gap rows take no mismatch, and B's time comes from a nominal delay.
+     - Medium
+     - Partly handled. Both directions have their rows at all five corners,
+       the trips with 30 samples. The gap rows are without mismatch, as the
+       first reads' offset from the settled trip is common to every sample.
+       B's time in the bench is that of the sequencer's timing with a few ns
+       of load delay out of 176 ns. make crossings runs trip_first at the
+       crossings.
+     - trip_first bench, rows trip_first_* and trip_change_*
+   * - D4
+     - The asynchronous clear can cut a read in progress, and a clock far
+       from 50% duty shortens the time for the clear.
+     - Doubt
+     - Wrong for the synchronous design: only a fall of RD clears read_q, as
+       before. The benches use a clock of 50% duty, and no other duty cycle
+       is simulated.
+     - seq_tb
+   * - D5
+     - read_q can rise and be cleared a few ns later, a runt pulse.
+     - Doubt
+     - Fixed with D1. read_q changes only at a rising edge or on RD falling.
+     - seq_tb
+   * - D6
+     - The captured mode or MS may be unknown after reset, and the compare
+       then drives an unknown clear.
+     - Doubt
+     - Wrong. mode_q, MS and the change flop have reset values.
+     - The Icarus reset test is not built yet (signoff/pending).
+   * - D7
+     - A mode pin changing near the clock edge reaches an asynchronous
+       clear through a metastable flop.
+     - Low
+     - Fixed with D1. MODE is sampled at the rising edge like ROW and COL
+       and reaches no asynchronous input.
+     - seq_tb
+   * - D8
+     - The user's contract is unclear: how many reads are dropped, what DOUT
+       holds meanwhile, and what happens with the clock stopped in standby.
+     - Medium
+     - Fixed in the read cycle page: the reads of the edge that takes a new
+       mode and of the next edge are dropped, DOUT holds the last byte, and
+       a mode change taken after RD rises adds one period.
+     - seq_tb, read bench
+   * - D9
+     - The new circuit fault is caught only at ss_cold, and it moves no
+       figure of the model.
+     - Medium
+     - Stated. It fails trip_change_gap at ss_cold (87 mV against 100 mV,
+       trip_first without mismatch, extracted core). The fault that moves a
+       model figure comes with the model.
+     - [[fault]] entry in signoff/ameread.toml
+   * - D10
+     - A logic fault aimed at the old rule would not apply any more.
+     - Low
+     - No logic fault exists yet. The logic bench must change MODE while
+       reading and count the dropped reads, which its pending row now says.
+     - signoff/pending
+   * - D11
+     - PB named both the trip reference's bias and the row predecode.
+     - Low
+     - The netlists name them pbias and pb0 to pb3, and the documents now
+       write pbias for the bias.
+     - LVS of ameread_core
+   * - D12
+     - The longer first-read transients may push CI past 30 minutes.
+     - Doubt
+     - Measured. A trip_first run takes about 13 s of CPU at ss_cold with a
+       2 ns step cap, against about 10 s before.
+     - simulation cost page

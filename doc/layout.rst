@@ -46,8 +46,7 @@ each under its bit-line port. The bands, from the bottom:
      - N5f and N5l, the footers
    * - n4
      - N4f at the top of the band beside N4l, turned so that its 16 um gate
-       runs up the band. The pbias preset and the step capacitor in the middle
-       of the row, and the divider's foot switch at the end nearest the foot
+       runs up the band. The pbias preset in the middle of the row, and the divider's foot switch at the end nearest the foot
    * - p
      - P2, P3 and P6 of each inverter, P2, P3 and the two pull-ups of each
        replica unit, and in the middle the replica's head and the pull-ups'
@@ -144,15 +143,15 @@ From ``signoff run signoff/ameread_core.toml`` on the layout as committed:
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - 192 devices and 47 ports match
+     - 191 devices and 47 ports match
    * - Planted fault
      - caught by LVS (SO shorted to SN)
    * - Area
-     - 4,932 um2
+     - 4,954 um2
    * - Wiring capacitance, extracted
-     - 472 fF in all
+     - 483 fF in all
    * - core_trip, low-power trip, extracted, five corners
-     - 276.6 to 280.9 mV (80 to 320 mV)
+     - 276.6 to 280.7 mV (80 to 320 mV)
    * - core_trip, fast trip, extracted, five corners
      - 139.6 to 143.0 mV
 
@@ -266,5 +265,6 @@ the sense nodes, which the bit lines charge, and the inverter outputs, which
 every '1' discharges. The first read after RD rises and the first after a
 change to fast mode trip higher than on the schematic, because pbias starts
 further from its settled level. The drawn pbias carries 30 fF of wire where
-the schematic assumed 6 fF, which slows its rise from the preset and dilutes
-the step that the step capacitor gives it at a mode change.
+the schematic assumed 6 fF, which slows its rise from the preset. The step
+capacitor that these figures include was later removed, and the sequencer now
+waits two clock periods instead (read cycle page).

@@ -18,7 +18,6 @@ set sizes {
     ameread_tref  0.3  0.13 {xn_rdb xn_msb xn_enf xn_enl xn_pre xp_pu xp_puf? xp_pul?}
     ameread_tref  2    0.13 {xp_head}
     ameread_tref  16   0.13 {xn_div}
-    ameread_tref  1    0.5  {xc_step}
     ameread_tref  1    27.2 {xr_top}
     ameread_tref  1    11.8 {xr_mid}
     ameread_tref  1    11.5 {xr_bot}
@@ -368,11 +367,11 @@ foreach column $columns unit $units {
     }
 }
 
-# The middle of the row holds the replica's head, the feet's pull-up supply,
-# the pbias preset and the step capacitor, each beside the units it serves.
+# The middle of the row holds the replica's head, the feet's pull-up supply
+# and the pbias preset, each beside the units it serves.
 set middle {
     p  {xtref/xp_head normal xtref/xp_pu normal}
-    n4 {xtref/xn_pre gate_top xtref/xc_step flipped}
+    n4 {xtref/xn_pre gate_top}
 }
 set tap_room [um 1.5]
 set middle_width $tap_room

@@ -19,9 +19,11 @@ module ameread_seq (
   localparam int SETTLE_STAGES = 2;
   localparam int HOLD_STAGES = 4;
 
-  logic rd_seen;
+  logic [1:0] ready;
   logic read_q;
   logic read_rst_n;
+  logic mode_same;
+  logic changed;
   logic clk_n;
   logic req;
   logic req_d;
@@ -35,28 +37,41 @@ module ameread_seq (
   logic mode_q;
 
   // read request
-  // A read starts only at a rising edge that follows a falling edge with rd high,
-  // so the trip reference has at least a whole clock period from rd to B falling.
+  // A read starts only at a rising edge that follows two falling edges with rd
+  // high. The trip reference's pbias settles from below on a few nA at the
+  // cold corners, so it gets about two clock periods after rd rises, and as
+  // long after a mode change. The edge that takes a new mode drops its read
+  // and restarts the count, so the first read in the new mode starts two
+  // rising edges later.
   assign read_rst_n = rst_n & rd;
+  assign mode_same  = (mode == mode_q);
 
   always_ff @(negedge clk or negedge read_rst_n)
-    if (!read_rst_n) rd_seen <= 1'b0;
-    else             rd_seen <= 1'b1;
+    if (!read_rst_n) ready <= '0;
+    else             ready <= {ready[0] & !changed, 1'b1};
 
   always_ff @(posedge clk or negedge read_rst_n)
     if (!read_rst_n) read_q <= 1'b0;
-    else             read_q <= rd_seen;
+    else             read_q <= ready[1] & mode_same;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) changed <= 1'b0;
+    else        changed <= !mode_same;
 
   // address capture
+  // The mode pin is taken at every edge, so that ms follows it in standby while
+  // the clock runs.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) mode_q <= 1'b0;
+    else        mode_q <= mode;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       row_q  <= '0;
       col_q  <= 1'b0;
-      mode_q <= 1'b0;
     end else if (rd) begin
       row_q  <= row;
       col_q  <= col;
-      mode_q <= mode;
     end
 
   // phase generation

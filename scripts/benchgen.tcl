@@ -144,12 +144,14 @@ proc write_array {channel bench reads} {
 proc write_stimulus {channel bench reads} {
     global fast_period lp_period rd_rise
 
-    # The sequencer starts a read only at a rising edge after a falling edge
-    # with RD high, so the clock falls 2 ns after RD rises and the first read
-    # starts half a period later.
+    # The sequencer starts a read only at a rising edge after two falling edges
+    # with RD high and MS equal to the mode pin. One rising edge after reset
+    # loads the mode, the clock falls 2 ns after RD rises, and the first read
+    # starts a period and a half later.
     set period [expr {[lindex $reads 0 2] ? $fast_period : $lp_period}]
     set first_fall [expr {$rd_rise + 2.0}]
-    set clock [list {0 1} [list $first_fall 0]]
+    set clock [list {0 0} {21 1} [list $first_fall 0]]
+    lappend clock [list [expr {$first_fall + $period / 2}] 1] [list [expr {$first_fall + $period}] 0]
     set rd [list {0 0} [list $rd_rise 1]]
     set cols {{0 0}}
     set modes [list [list 0 [lindex $reads 0 2]]]
@@ -157,9 +159,10 @@ proc write_stimulus {channel bench reads} {
     set expected {{0 0}}
     set rowinfo {{0 0}}
     set colinfo {{0 0}}
-    set time [expr {$first_fall + $period / 2}]
+    set time [expr {$first_fall + 1.5 * $period}]
     set last_fall 10.0
     set index 0
+    set last_mode [lindex $reads 0 2]
 
     foreach read $reads {
         lassign $read row col mode
@@ -174,6 +177,14 @@ proc write_stimulus {channel bench reads} {
         }
         lappend cols [list $setup $col]
         lappend modes [list $setup $mode]
+
+        # a mode change drops the read of its edge and waits two falling edges
+        if {$mode != $last_mode} {
+            lappend clock [list $time 1] [list [expr {$time + $period / 2}] 0]
+            lappend clock [list [expr {$time + $period}] 1] [list [expr {$time + 1.5 * $period}] 0]
+            set time [expr {$time + 2 * $period}]
+            set last_mode $mode
+        }
         set last_fall [expr {$time + $period / 2}]
         lappend clock [list $time 1] [list $last_fall 0]
         lappend rowinfo [list $time $row]
@@ -187,8 +198,10 @@ proc write_stimulus {channel bench reads} {
             lappend clock [list $time 1]
             lappend rd [list [expr {$time + 5.0}] 0]
             set resume [expr {$time + 2650.0}]
-            set last_fall [expr {$resume - $period / 2}]
+            set last_fall [expr {$resume - 1.5 * $period}]
             lappend rd [list [expr {$last_fall - 2.0}] 1]
+            lappend clock [list $last_fall 0] [list [expr {$last_fall + $period / 2}] 1]
+            set last_fall [expr {$resume - $period / 2}]
             lappend clock [list $last_fall 0]
             puts $channel "* clock stopped high from [format %.1f $time] ns"
             set time $resume

@@ -46,6 +46,8 @@ module seq_tb;
   realtime rise_a = 0;
   realtime gap_fall = 0;
   realtime gap_rise = 0;
+  realtime rise_rd = 0;
+  realtime change_ms = 0;
   int errors = 0;
 
   ameread_seq dut (.*);
@@ -69,6 +71,15 @@ module seq_tb;
 
   always @(posedge a) rise_a = $realtime;
 
+  // settling time of the trip reference
+  always @(posedge rd) rise_rd = $realtime;
+  always @(ms) change_ms = $realtime;
+
+  always @(negedge b) begin
+    check($realtime - rise_rd >= 3.8 * half, "B falls two periods after RD rises");
+    check($realtime - change_ms >= 3.8 * half, "B falls two periods after MS changes");
+  end
+
   always @(posedge b) begin
     gap_rise = $realtime - rise_a;
     check(a && gap_rise >= 1.0, "A high 1 ns before B rises");
@@ -78,12 +89,17 @@ module seq_tb;
     if (rst_n) check(a && $realtime - rise_a >= 0.5, "outputs change only while A is high");
 
   // one read, address applied while A is high
+  // a mode change drops the read of its edge and waits two more edges
   task automatic read(input logic [3:0] address, input logic column, input logic fast);
     @(posedge clk);
     #5 row = address;
     col = column;
     mode = fast;
     @(posedge clk);
+    if (ms != fast) begin
+      #(half) check(a && b && c, "no read at the edge that changes MS");
+      repeat (2) @(posedge clk);
+    end
     #5 row = ~address;
     col = !column;
     @(negedge a);
@@ -108,8 +124,8 @@ module seq_tb;
     $display("fast: B/C fall to A fall %.2f ns, A rise to B/C rise %.2f ns",
              gap_fall, gap_rise);
 
-    read(4'd9, 1'b1, 1'b0);
     half = 147.5;
+    read(4'd9, 1'b1, 1'b0);
     for (int i = 0; i < 3; i++) read(4'(i * 7 + 2), i[0], 1'b0);
     $display("low power: B/C fall to A fall %.2f ns, A rise to B/C rise %.2f ns",
              gap_fall, gap_rise);
@@ -126,6 +142,8 @@ module seq_tb;
     #1 rd = 1'b1;
     @(posedge clk);
     #(half + 5) check(a && b && c, "no read before rd has been high at a falling edge");
+    @(posedge clk);
+    #(half + 5) check(a && b && c, "no read before rd has been high at two falling edges");
     @(posedge clk);
     #(half + 10) check(!a && !b && !c, "read at the next rising edge");
     rd = 1'b0;

@@ -2,14 +2,14 @@
 
 ameread is the byte-wide EEPROM read path of a 13.56 MHz RFID tag IC in IHP SG13G2, on sg13_lv devices at 1.08 to 1.32 V and -25 to 85 C. It senses voltage by bidirectional conduction, as in "New design of sense amplifier for EEPROM memory" (Section "Voltage sense amplifiers"). A read drives the selected byte's source line to Vcc, an erased cell conducts backwards and charges its bit line toward min(Vcc - Vtms, VCG - Vtmc), and a programmed cell leaves its bit line at ground. A stacked inverter with a set trip point decides each bit and a static latch holds it, so there is no reference current and no floating sense node. The trip point is referenced to taps of VCG through a replica of the inverter, so the device threshold and the supply cancel to first order.
 
-The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down. While RD is high a read starts at every rising clock edge that follows a falling edge with RD high, so the first read after RD rises starts half a period to one and a half periods later, and B falls at least a whole period after RD rises, which the trip reference needs to settle. A fall of RD ends a read at once, without a clock edge.
+The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down. While RD is high a read starts at every rising clock edge once RD has been high at two falling edges, so B falls two to three periods after RD rises, which the trip reference needs to settle. The edge that takes a new mode and the next one start no read, and DOUT holds the last byte meanwhile. A fall of RD ends a read at once, without a clock edge. doc/read_cycle.rst gives the cycle, the start rules and the order of its events.
 
 ```
  CLK RD RST_N ROW[3:0] COL MODE
         |
   ameread_seq (VDDD) --A,B,C--+--> ameread_ctrl --SL0,SL1--> array
         |                     |        \--N3 clamps--> BL[15:0]
-        |                     +--> ameread_tref --PB--> P3 of every inverter
+        |                     +--> ameread_tref --pbias--> P3 of every inverter
         +--PA[3:0],PB[3:0]--> ameread_wldrv x16 --WL,CG--> array
         +--CS,MS
  BL[15:0] --> ameread_mux x8 --SN[7:0]--> ameread_sense x8 --SO[7:0]--> ameread_latch x8 --> DOUT[7:0]
@@ -20,7 +20,7 @@ The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power
 | ameread_ctrl | Phase buffers, the source-line driver P1 and clamp N2 of each byte, and one bit-line clamp N3 on each of the 16 bit lines |
 | ameread_mux | Transmission gate from bit line 2i or 2i+1 to sense node SN[i] |
 | ameread_sense | P2/P3/N4/N5 sensing inverter with a fast and a low-power pull-down, and an SO reset while B is high |
-| ameread_tref | VCG divider of rhigh resistors and the replica that sets PB |
+| ameread_tref | VCG divider of rhigh resistors and the replica that sets pbias, the gate line of every P3 |
 | ameread_latch | Static latch, transparent while A is low, with the DOUT buffer |
 | ameread_wldrv | Row decode, word-line driver and control-gate pass gate |
 | ameread_seq | Sequencer in SystemVerilog on sg13g2_stdcell: address capture, row predecode, phases A, B and C |
@@ -71,7 +71,7 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspi
     make test       # what CI runs: make check, then signoff run on each configuration in signoff/
     make crossings  # outside CI: the trip, first-read and access benches at the crossings of the ranges
 
-`make check` runs the known-answer cases of the measurement script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason and best figure.
+`make check` runs the sequencer's testbench in Icarus and the known-answer cases of the measurement script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason and best figure.
 
 | Folder | Contents |
 |---|---|

@@ -57,11 +57,13 @@ The project adds its own rows on the read cycle (read bench) and on the first re
 | read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.57 ns | sf_cold | met |
 | read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.5 ns | ss_cold | met |
 | read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
-| trip_first_gap, first reads after RD rises | at least 100 mV | 90 mV | ss_cold | missed (102 mV on the schematic) |
-| trip_change_gap, first reads after a mode change | at least 100 mV | 152 mV at ss_cold, without mismatch | ss_cold | met |
-| trip_change_fast, first fast read after a mode change, 3-sigma low end | 80 to 320 mV | 72.8 mV | sf_cold | missed |
+| trip_first_gap, first reads after RD rises | at least 100 mV | 111.4 mV * | ss_cold | met |
+| trip_change_gap, first reads after a mode change | at least 100 mV | 121.0 mV * | ss_cold | met |
+| trip_change_fast, first fast read after a mode change, 3-sigma low end | 80 to 320 mV | 130.0 mV * | sf_cold | met |
 
-ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. The CI run took 3,792 s of wall time, above the 30-minute aim, while other simulation jobs shared the same 8 cores. It ended SIGNOFF FAIL on one row that was not yet listed, trip_change_fast at sf_cold (72.8 mV at the 3-sigma low end against 80 mV), which now stands in signoff/pending; CI has not been run again since.
+ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. The CI run took 3,792 s of wall time, above the 30-minute aim, while other simulation jobs shared the same 8 cores. It ended SIGNOFF FAIL on one row that was not yet listed, trip_change_fast at sf_cold (72.8 mV at the 3-sigma low end against 80 mV).
+
+The figures marked * are from `signoff sim` of the trip_first bench at ss_cold and sf_cold (30 samples, extracted core) on commit b403c0e, after the sequencer began to wait two clock periods after RD rises and after a mode change (doc/read_cycle.rst). The other figures of the tables are from the CI run of commit 814070f, before that change. `make crossings` on commit b403c0e met all 17 of its items on the extracted core (doc/crossings.rst).
 
 ## Running it
 

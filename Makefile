@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-BENCHES := read access current_fast current_lp standby read_lp_1 read_lp_2 read_lp_3 read_lp_4 checkerboard_1 checkerboard_2 checkerboard_3 checkerboard_4 checkerboard_5 checkerboard_6
+BENCHES := read access current_fast current_lp standby read_lp_1 read_lp_2 checkerboard_1 checkerboard_2 checkerboard_3 checkerboard_4 checkerboard_5 checkerboard_6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views benches check check-parts test crossings clean

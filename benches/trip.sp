@@ -27,7 +27,8 @@ save v(so0) v(half) v(vcc) v(xcore.pbias) v(xcore.xtref.tapf) v(xcore.xtref.tapl
 
 * fast mode
 * 2 mV steps: interpolating the crossing lands within 30 uV of a 0.5 mV sweep
-dc vsn 0 0.45 2m
+* every trip lies well inside the sweep; one outside it finds no crossing and voids the run
+dc vsn 0.05 0.4 2m
 let vhalf = v(half)[0]
 let vsup = v(vcc)[0]
 meas dc sn_fast when v(so0)=$&vhalf fall=1
@@ -36,7 +37,7 @@ let tap_fast = v(xcore.xtref.tapf)[0]
 
 * low-power mode
 alter vms dc=0
-dc vsn 0 0.45 2m
+dc vsn 0.05 0.4 2m
 let vhalf = v(half)[0]
 meas dc sn_lp when v(so0)=$&vhalf fall=1
 let pbias_lp = v(xcore.pbias)[0]

@@ -79,7 +79,8 @@ alter @vms[pwl] = [ 0 0 9n 0 9.2n 0 ]
 alter @va[pwl] = [ 0 $vfull 596n $vfull 596.2n 0 ]
 alter @vb[pwl] = [ 0 $vfull 595n $vfull 595.2n 0 ]
 alter @vc[pwl] = [ 0 $vfull 595n $vfull 595.2n 0 ]
-tran 0.1n 595n 0 2n
+* pbias has settled long before b falls in low-power mode, so the step may grow to 10 ns
+tran 0.1n 595n 0 10n
 meas tran pb_first_lp find v(xcore.pbias) at=595n
 set pb_first_lp = "$&pb_first_lp"
 
@@ -100,7 +101,7 @@ alter @vms[pwl] = [ 0 $vfull 9n $vfull 9.2n 0 ]
 alter @va[pwl] = [ 0 $vfull 741n $vfull 741.2n 0 ]
 alter @vb[pwl] = [ 0 $vfull 740n $vfull 740.2n 0 ]
 alter @vc[pwl] = [ 0 $vfull 740n $vfull 740.2n 0 ]
-tran 0.1n 740n 0 2n
+tran 0.1n 740n 0 10n
 meas tran pb_tolp find v(xcore.pbias) at=740n
 set pb_tolp = "$&pb_tolp"
 let pb_start = v(xcore.pbias)[0]
@@ -113,7 +114,8 @@ alter vpb_tofast dc = $pb_tofast
 alter vpb_settledlp dc = $pb_settled_lp
 alter vpb_firstlp dc = $pb_first_lp
 alter vpb_tolp dc = $pb_tolp
-dc vsn 0 0.6 2m
+* every trip lies well inside the sweep; one outside it finds no crossing and voids the run
+dc vsn 0.05 0.4 2m
 meas dc trip_settled_fast when v(so_settledfast)=$vhalf fall=1
 meas dc trip_first_fast when v(so_firstfast)=$vhalf fall=1
 meas dc trip_tofast when v(so_tofast)=$vhalf fall=1

@@ -6,25 +6,108 @@ slowest corner, and CI within 30 minutes of wall time on 8 cores. Each
 whole-circuit bench prints its CPU time (cpu_s, from the process's own
 schedstat), its accepted timepoints and the number of ngspice runs it took
 (attempts) beside its figures. A run that stalls is repeated at a tighter
-setting (see the design notes), so attempts above the number of parts shows
-where a repeat cost time.
+setting (see Stalled transients below), so attempts above the number of parts
+shows where a repeat cost time.
 
 Where the time goes
 -------------------
 
-The whole circuit holds about 2,200 PSP devices and 8,800 equations: the
-sequencer 920 devices, the array 513, the read path 450, the eight DOUT load
-flops 270 and the input drivers 36. A Newton iteration costs 11 to 14 ms, 85%
-of it in device evaluation, and the PSP models need 4 to 6 iterations a
-timepoint even in a plain chain of delay cells. The timepoints gather at the
-clock edges: about 70 after each rising and each falling edge in fast mode,
-where the phase lines ripple and the latches, word lines and sense nodes
-switch. Idle spans cost one timepoint a nanosecond at the 1 ns step cap. A
-fast read costs about 16 s at tt and a low-power read about 30 s, because its
-slow phase line ripples 16 delay cells at each edge and its sense half is four
-times longer.
+The whole circuit holds about 1,980 PSP devices and 8,800 equations: the
+sequencer 920 devices, the array 513, the read path 450, the DOUT loads 48
+and the input drivers 36. A Newton iteration costs 13 to 15 ms, most of it in
+device evaluation, and every device is evaluated in every iteration. Iterations
+are therefore the count that matters, and they are printed by each run
+(rusage traniter) beside its timepoints.
 
-The measures that brought the runs within budget, with their effect at tt:
+The timepoints gather at the clock edges, about 100 after each rising and each
+falling edge in both modes, where the sequencer's phase lines ripple and the
+latches, word lines and sense nodes switch. These take 5 to 7 iterations each.
+Idle spans cost one timepoint a nanosecond at a 1 ns step cap, but such a
+timepoint takes fewer than 2 iterations. In a low-power read of the
+checkerboard at tt (1 ns cap) the idle spans hold 55% of the timepoints and
+about a quarter of the iterations, so a larger cap saves far less CPU than
+timepoints. The first read of each run waits two clock periods after RD rises
+(Read cycle, Start of reads), which costs a part about 650 timepoints in
+low-power mode.
+
+The figures below are from `signoff sim` of one bench at one corner, with the
+extracted core, before the changes of this page (commit 8196e37) and after
+them. Other simulation jobs shared the machine during both sets, so CPU seconds
+vary by about 15% from run to run, and the iterations compare better. The
+checkerboard's rows add its six parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before: CPU (s), timepoints, iterations
+     - After: CPU (s), timepoints, iterations
+   * - read
+     - tt
+     - 388, 4,828, 23,486
+     - 311, 4,821, 23,122
+   * - read
+     - ss_cold
+     - 474, 4,707, 25,721
+     - 358, 4,677, 23,465
+   * - access
+     - tt
+     - 110, 1,026, 5,660
+     - 97, 1,026, 5,622
+   * - access
+     - ss_cold
+     - 185 in two attempts (the first stalled), 1,295, 6,827
+     - 98, 984, 5,895
+   * - current_fast
+     - tt
+     - 828 in three attempts (two stalled), 4,812, 24,226
+     - 281, 3,077, 18,198
+   * - current_lp
+     - tt
+     - 394, 6,553, 29,831
+     - 437, 6,553, 28,937
+   * - standby
+     - ff_hot
+     - 134, 1,340, 7,683
+     - 117, 1,332, 7,403
+   * - checkerboard, fast parts
+     - tt
+     - 727, 7,759, 45,215
+     - 459, 4,376, 33,300
+   * - checkerboard, low-power parts
+     - tt
+     - 1,631 in five attempts (one stalled), 20,876, 83,381
+     - 1,089, 12,893, 66,934
+   * - checkerboard, fast parts
+     - ss_cold
+     - not run
+     - 540, 4,184, 36,051
+   * - checkerboard, low-power parts
+     - ss_cold
+     - not run
+     - 1,086, 12,592, 68,191
+   * - read_lp, two points
+     - tt, 0.9 V
+     - not run
+     - 681, 9,756, 40,102
+   * - trip_first, one run
+     - ss_cold
+     - 12.3
+     - 8.0
+   * - trip, one run
+     - ss_cold
+     - 2.6
+     - 2.0
+
+The low-power parts after the change ran from the deck that
+scripts/wholerun.tcl writes, outside signoff, four at a time on three cores,
+and their timepoints and iterations exclude stalled attempts.
+
+Measures
+--------
+
+The measures that brought the runs within budget, with their effect:
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +126,99 @@ The measures that brought the runs within budget, with their effect at tt:
      - About half of the timepoints of a fast read
    * - Address inputs changed 1 ns after the falling clock edge
      - Their edges fall where the phase lines switch anyway
-   * - Checkerboard in six runs, two at a time (16 fast reads or 8
-       low-power reads each)
-     - No run passes 10 minutes, and the bench's wall time is three runs
+   * - Each DOUT loaded by the flop's D input stage (six devices) in place of
+       the whole sg13g2_dfrbp_1
+     - 224 fewer devices, about 11% less CPU an iteration (access at tt,
+       93 s against 83 s in back-to-back runs), and the stalled runs of the
+       next section finish. t_dout moves by 8 ps at tt (3.984 to 3.993 ns).
+   * - Checkerboard's fast parts at a 5 ns cap and reltol 2e-3
+     - 26% fewer iterations. DOUT edges move by under 0.2 ns and A's by
+       under 50 ps, and the parts read 128 of 128 at tt and ss_cold.
+   * - Checkerboard's low-power parts at a 2 ns cap
+     - 13% fewer iterations. DOUT edges move by about 1 ns of a decision
+       some 60 ns after A falls, and 16 reads of each column at ss_cold
+       finish without a stall.
+   * - read_lp in two parts of four reads in place of four of two
+     - Two waits after RD rises fewer at each point
+   * - Parts of a bench run all at once, and a part that fails ends the bench
+     - The bench's wall time is its longest part's, and signoff shares the
+       cores among all runs
+   * - trip_first's low-power transients at a 10 ns cap, and both trip decks'
+       sweeps from 50 to 400 mV
+     - About a third of trip_first's CPU and a quarter of trip's, with every
+       printed figure unchanged to the last digit at the five corners
+       (no mismatch)
+
+Tried and dropped, each on one or two parts:
+
+* A 4 or 5 ns cap in low-power parts. Every run tried at ss_cold stalled
+  within its first eight reads (four runs, at reltol 1e-3 and 2e-3, KLU and
+  Sparse), each at a latch deciding on a slow fall of SO.
+* reltol 2e-3 in low-power parts. It halves their CPU at a 5 ns cap, but
+  moves DOUT edges by up to 6 ns, and a run at ss_cold with a 1 ns cap stalled
+  at its seventh read.
+* trtol 14. The run stalled.
+* itl4 of 40. Stalled runs stopped at the same timepoint.
+* A 10 ns cap in trip_first's fast-mode transients. The first fast read's trip
+  at ss_cold came out 1.4 mV low (163.81 against 165.24 mV, and 165.49 mV
+  at 0.5 ns and reltol 1e-5), on the side that flatters trip_first_gap.
+* KLU in trip_first. It took twice the CPU of Sparse on the core alone.
+
+Stalled transients
+------------------
+
+A stall is a transient that stops with "timestep too small": Newton fails to
+converge from an accepted timepoint at any step down to 1e-20 s. Before the
+change of DOUT load, three of thirteen first attempts at commit 8196e37
+stalled (checkerboard part 3 and current_fast at tt, access at ss_cold), and
+current_fast stalled again at 0.5 ns. Each stall costs a run from the start. ngspice evaluates the OSDI models at the last
+Newton iterate, with no prediction after a failed step, so one attempt that
+wanders leaves every later attempt a poor starting point. In one stalled
+low-power part the last accepted timepoint had two of the DOUT load flops
+flipped, with D at rest and their clocks high, which no input can do.
+
+With the load reduced to the flop's D input stage, the four stalled cases
+(checkerboard part 3 at tt, current_fast at tt at 1 and 5 ns caps, access at
+ss_cold) finished at their first attempt, and none of the 38 whole-circuit
+runs made with the reduced load stalled, at caps from 1 to 5 ns. scripts/wholerun.tcl still repeats a stalled
+run with a 0.5 ns cap, then with reltol 5e-4 as well.
+
+Wall time of CI
+---------------
+
+signoff hands each run one of the 8 cores, in the order of the rows, and a
+command bench runs its parts as processes of its own. The read and access
+benches start first, the checkerboard's five corners follow as soon as the
+first runs end, and the 150 runs of trip and 155 of trip_first take the
+remaining cores. A model of that queue, with the cores shared equally among
+the running processes and the CPU of the runs above (other corners scaled
+from tt and ss_cold as in the earlier CI table), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - CPU (s)
+     - Of it whole-circuit (s)
+     - Wall time of the spec check (s)
+     - Last to end
+   * - Before, two parts at a time
+     - 19,270
+     - 16,770
+     - 2,470
+     - The checkerboards
+   * - After, all parts at once
+     - 12,140
+     - 10,690
+     - 1,520
+     - trip_first, with the checkerboards ending at 1,335 s
+
+After the change the wall time is set by the total CPU over 8 cores, not by a
+single bench. With make views, make check, the planted fault and the drawn
+core's configuration (about 100 s in all), CI comes to about 1,620 s on a
+machine of its own. The longest run is read at ss_cold (358 s), and the
+longest bench under shared cores about 20 minutes of wall time, inside its
+45-minute limit. Stalls and other jobs on the machine come on top.
 
 CPU time of the CI run
 ----------------------

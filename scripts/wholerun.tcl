@@ -8,8 +8,8 @@
 # stops with "timestep too small" is run again with a 0.5 ns cap, then with a
 # tighter reltol as well. Any other error ends the bench at once, so a real
 # failure is never run again. The checkerboard and the low-supply bench run as
-# parts, two at a time, so that no run passes 10 minutes of one thread, and
-# their counts are added.
+# parts, all at once, so that no run passes 8 minutes of one thread, and their
+# counts are added.
 
 set root [pwd]
 set attempts {
@@ -17,8 +17,7 @@ set attempts {
     {0.5n {}}
     {0.5n {reltol=5e-4}}
 }
-set parts_of {checkerboard {1 2 3 4 5 6} read_lp {1 2 3 4}}
-set together 2
+set parts_of {checkerboard {1 2 3 4 5 6} read_lp {1 2}}
 
 proc fail {message} {
     puts "error: $message"
@@ -111,15 +110,24 @@ proc run_part {bench part} {
     set folder [file join $::env(SIGNOFF_DIR) $name]
     file mkdir $folder
     set number 0
-    foreach attempt $attempts {
-        incr number
-        lassign $attempt cap options
-        set deck $folder/attempt$number.sp
-        set log $folder/attempt$number.log
-        write_deck $deck $bench $part $cap $options
-        catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}
-        set result [verdict $log]
-        if {$result ne "stalled"} break
+    set result failed
+    set log $folder/attempt1.log
+
+    # a script error still leaves a result, so the bench never waits for it
+    if {[catch {
+        foreach attempt $attempts {
+            incr number
+            lassign $attempt cap options
+            set deck $folder/attempt$number.sp
+            set log $folder/attempt$number.log
+            write_deck $deck $bench $part $cap $options
+            catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}
+            set result [verdict $log]
+            if {$result ne "stalled"} break
+        }
+    } message]} {
+        puts "error: $message"
+        set result failed
     }
     spit $folder/result.tmp "$result $number $log\n"
     file rename -force $folder/result.tmp $folder/result
@@ -175,7 +183,7 @@ proc sum {logs} {
 }
 
 proc run {bench} {
-    global root parts_of together
+    global root parts_of
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists ::env($name)]} {
             fail "$name is not set; run this through signoff"
@@ -186,24 +194,33 @@ proc run {bench} {
     }
     set parts [expr {[dict exists $parts_of $bench] ? [dict get $parts_of $bench] : {{}}}]
 
-    # parts run as their own processes, a few at a time
+    # every part at once, each in its own process
     set results {}
-    set running {}
     foreach part $parts {
         set name [expr {$part eq "" ? $bench : "${bench}_$part"}]
         set result [file join $::env(SIGNOFF_DIR) $name result]
         file delete $result
         exec tclsh [info script] part $bench $part &
-        lappend running $result
         lappend results $result
-        if {[llength $running] == $together || $part eq [lindex $parts end]} {
-            foreach file $running {
-                while {![file exists $file]} {
-                    after 1000
-                }
+    }
+
+    # A part that fails ends the bench at once. signoff ends the process group
+    # with the command, so the other parts stop with it.
+    set waiting $results
+    while {[llength $waiting]} {
+        after 1000
+        set still {}
+        foreach file $waiting {
+            if {![file exists $file]} {
+                lappend still $file
+                continue
             }
-            set running {}
+            lassign [slurp $file] result number log
+            if {$result ne "clean"} {
+                fail "$log did not finish cleanly after $number attempts"
+            }
         }
+        set waiting $still
     }
 
     # every part must end clean; the cpu time counts every attempt

@@ -84,6 +84,70 @@ foreach {name outcomes expected expected_caps} $retries {
     }
 }
 
+# whole benches: the bench, outcomes of named parts over the common one, then
+# the figures it must print or the error it must give; every part starts at once
+set benches {
+    all_clean {checkerboard {} pass {parts 6 bits_ok 144 cpu_s 120.0 cpu_s_part_max 20.0 timepoints 600 attempts 6 cpu_s_attempts 120.0}}
+    one_part_stalls {checkerboard {checkerboard_4 {stall clean}} pass {parts 6 bits_ok 144 cpu_s 120.0 cpu_s_part_max 20.0 timepoints 600 attempts 7 cpu_s_attempts 130.0}}
+    one_part_fails {checkerboard {checkerboard_5 {measure}} fail "checkerboard_5/attempt1.log did not finish cleanly after 1 attempts"}
+    part_not_written {read_lp {} fail "read_lp_2/attempt1.log did not finish cleanly after 1 attempts"}
+    single {probe {} pass {cpu_s 20 timepoints 100 bits_ok 24 attempts 1 cpu_s_attempts 20.0}}
+}
+
+foreach {name case} $benches {
+    lassign $case bench own kind expected
+    set folder [file join $work run_$name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file {header.spice cells.spice} {
+        close [open [file join $folder $file] w]
+    }
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set env(FAKE_OUTCOMES) clean
+    foreach {part outcomes} $own {
+        set env(FAKE_OUTCOMES_$part) $outcomes
+    }
+    set env(PATH) "[file join $case_dir bin]:$saved_path"
+    set here [pwd]
+    cd $case_dir
+    set status [catch {exec timeout 60 tclsh $script run $bench} output]
+    cd $here
+    set env(PATH) $saved_path
+    foreach {part outcomes} $own {
+        unset env(FAKE_OUTCOMES_$part)
+    }
+
+    if {$kind eq "fail"} {
+        if {$status && [string match "*error:*$expected*" $output]} {
+            puts "pass  run $name: fails as it must ([lindex [regexp -inline -line {^error:.*$} $output] 0])"
+        } else {
+            puts "FAIL  run $name: expected an error with \"$expected\", got: $output"
+            incr unexpected
+        }
+        continue
+    }
+    set printed [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set printed $figure $value
+        }
+    }
+    set wrong {}
+    dict for {figure value} $expected {
+        if {![dict exists $printed $figure] || [dict get $printed $figure] != $value} {
+            lappend wrong "$figure [expr {[dict exists $printed $figure] ? [dict get $printed $figure] : {missing}}] (expected $value)"
+        }
+    }
+    if {$status || [llength $wrong]} {
+        puts "FAIL  run $name: [expr {$status ? $output : [join $wrong {, }]}]"
+        incr unexpected
+    } else {
+        puts "pass  run $name: $expected"
+    }
+}
+
 foreach {name case} $cases {
     lassign $case logs kind expected
     set paths {}
@@ -133,5 +197,5 @@ foreach {name case} $cases {
     }
 }
 
-puts "wholerun.tcl: [expr {([llength $cases] + [llength $verdicts]) / 2 + [llength $retries] / 4}] cases, $unexpected unexpected"
+puts "wholerun.tcl: [expr {([llength $cases] + [llength $verdicts] + [llength $benches]) / 2 + [llength $retries] / 4}] cases, $unexpected unexpected"
 exit [expr {$unexpected > 0}]

@@ -4,7 +4,8 @@
 * smaller cap (Simulation cost, Stalled transients). rshunt ties every node to
 * ground through 1e15 ohm (under 10 pA in all), vntol and abstol are 10 uV and
 * 10 pA, far below the sense margins and the nA leakage that the benches judge,
-* and the decks cap the step at 1 ns (standby at 20 ns, in its long rests).
+* and the decks cap the step at 1 ns (standby at 20 ns in its long rests, and
+* the checkerboard at 2 ns in low-power parts and 5 ns in fast ones).
 .option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11
 
 * supplies, VCG through 1 kohm
@@ -50,25 +51,21 @@ vblp15 bl15 blp15 0
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 sl0 sl1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 dv1 dv0 0 ameread_array
 
 * each output drives a flop D input and 10 fF of wire
-* The flops' clocks are tied high, so their master stays closed and a DOUT edge
-* switches only the D input stage. With the clock low every DOUT edge rippled
-* through the master and disturbed the slave's clocked keeper, and Newton
-* stalled there ("timestep too small" at dout0).
-xload0 q0 qn0 tb dout0 tb tb 0 sg13g2_dfrbp_1
+xload0 dout0 tb 0 dout_load
 cload0 dout0 0 10f
-xload1 q1 qn1 tb dout1 tb tb 0 sg13g2_dfrbp_1
+xload1 dout1 tb 0 dout_load
 cload1 dout1 0 10f
-xload2 q2 qn2 tb dout2 tb tb 0 sg13g2_dfrbp_1
+xload2 dout2 tb 0 dout_load
 cload2 dout2 0 10f
-xload3 q3 qn3 tb dout3 tb tb 0 sg13g2_dfrbp_1
+xload3 dout3 tb 0 dout_load
 cload3 dout3 0 10f
-xload4 q4 qn4 tb dout4 tb tb 0 sg13g2_dfrbp_1
+xload4 dout4 tb 0 dout_load
 cload4 dout4 0 10f
-xload5 q5 qn5 tb dout5 tb tb 0 sg13g2_dfrbp_1
+xload5 dout5 tb 0 dout_load
 cload5 dout5 0 10f
-xload6 q6 qn6 tb dout6 tb tb 0 sg13g2_dfrbp_1
+xload6 dout6 tb 0 dout_load
 cload6 dout6 0 10f
-xload7 q7 qn7 tb dout7 tb tb 0 sg13g2_dfrbp_1
+xload7 dout7 tb 0 dout_load
 cload7 dout7 0 10f
 
 * native threshold of the floating-gate device, 100 nA x W/L at Vds = 0.1 V
@@ -82,3 +79,17 @@ vvt0 vt0 0 0
 * stored shifts: erased at VCG - vwin, programmed at VCG + vwin
 bdv1 dv1 0 v = v(vt0) - v(vcgsrc) + v(vwinref)
 bdv0 dv0 0 v = v(vt0) - v(vcgsrc) - v(vwinref)
+
+* D input of sg13g2_dfrbp_1 with its clock high and reset off, as the kit draws it
+* D sees the gates of xp1 and xn0 and, through them, db with the drains of the
+* open master gate. The master holds still while the clock is high, so its node
+* is tied to ground. The whole flop added 270 devices that never switch, and in
+* a stalled low-power read two of them were found flipped with D at rest.
+.subckt dout_load d vdd vss
+xp1 db d vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp0 db vdd vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn0 db d net10 vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn1 net10 vdd vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn4 db vss vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp4 db vdd vss vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+.ends

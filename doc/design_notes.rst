@@ -95,6 +95,17 @@ at the RD input driver, and their chance grows with the step cap. The benches
 now end with RD still high, each deck keeps its own step cap, and the runner
 still repeats a stalled run at a tighter cap.
 
+In the CI run of commit 4a89790 the checkerboard's second part at ss_cold
+stalled at all three settings, first at xdut.xpath.lenb and then at xdut.a.
+The last accepted timepoint of a stalled low-power part had two of the DOUT
+load flops flipped, with D at rest and their clocks high, which no input can
+do: the 270 devices of the eight flops, which never switch, gave Newton states
+to wander into. Each DOUT is now loaded by the flop's D input stage alone, as
+the kit draws it (six devices, in benches/lib/fixture.sp), which moves t_dout
+by 8 ps at tt. The checkerboard at ss_cold then read 512 of 512 with no
+stalled part (``signoff sim signoff/ameread.toml checkerboard --corner
+ss_cold``, commit 454605b, 1,392 s of CPU in six parts, the longest 244 s).
+
 Trip reference at the first read
 --------------------------------
 

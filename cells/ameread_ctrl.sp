@@ -1,4 +1,4 @@
-.subckt ameread_ctrl a b c cs ms sl0 sl1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bn fenf fenl len lenb csel cselb vcc vss
+.subckt ameread_ctrl a b c cs sl0 sl1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bn len lenb csel cselb vcc vss
 
 * phase inputs
 xpa abar a vcc vcc sg13_lv_pmos w=0.6u l=0.18u ng=1 ; fast rise starts p1, long for leakage
@@ -19,22 +19,6 @@ xpcb cselb cs vcc vcc sg13_lv_pmos w=0.6u l=0.18u ng=1 ; sixteen mux gates
 xncb cselb cs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; sixteen mux gates
 xpcs csel cselb vcc vcc sg13_lv_pmos w=0.6u l=0.18u ng=1 ; sixteen mux gates
 xncs csel cselb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; sixteen mux gates
-
-* footer enables
-xpm msbar ms vcc vcc sg13_lv_pmos w=0.15u l=0.13u ng=1 ; one gate input
-xnm msbar ms vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; one gate input
-xpf1 fastbar bn vcc vcc sg13_lv_pmos w=0.15u l=0.13u ng=1 ; on while b high, leaks little
-xpf2 fastbar ms vcc vcc sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum
-xnf1 fastbar bn fastmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack of two
-xnf2 fastmid ms vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack of two
-xpff fenf fastbar vcc vcc sg13_lv_pmos w=0.6u l=0.18u ng=1 ; eight footer gates
-xnff fenf fastbar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; eight footer gates
-xpl1 lowbar bn vcc vcc sg13_lv_pmos w=0.15u l=0.13u ng=1 ; on while b high, leaks little
-xpl2 lowbar msbar vcc vcc sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum
-xnl1 lowbar bn lowmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack of two
-xnl2 lowmid msbar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack of two
-xplf fenl lowbar vcc vcc sg13_lv_pmos w=0.6u l=0.18u ng=1 ; eight footer gates
-xnlf fenl lowbar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; eight footer gates
 
 * bit line clamp gates
 xpe1 n3even bn vcc vcc sg13_lv_pmos w=0.4u l=0.18u ng=1 ; clamp on b rising

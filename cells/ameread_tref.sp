@@ -1,4 +1,4 @@
-.subckt ameread_tref vcg rd ms pbias vcc vss
+.subckt ameread_tref vcg rd ms pbias enf enl vcc vss
 * enables
 xp_rdb rdb rd vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xn_rdb rdb rd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
@@ -8,13 +8,13 @@ xp_enfb1 enfb rd vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xp_enfb2 enfb ms vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xn_enfb1 enfb rd enfs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic
 xn_enfb2 enfs ms vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic
-xp_enf enf enfb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
+xp_enf enf enfb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ also the eight fast footers, static while RD is high
 xn_enf enf enfb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 xp_enlb1 enlb rd vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xp_enlb2 enlb msb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xn_enlb1 enlb rd enls vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic
 xn_enlb2 enls msb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic
-xp_enl enl enlb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
+xp_enl enl enlb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ also the eight low-power footers, static while RD is high
 xn_enl enl enlb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 
 * tap divider
@@ -47,24 +47,24 @@ xp2r1 mid1 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
 xp3r1 pbias pbias mid1 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr1 pbias tapf footf1 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr1 footf1 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr1 pbias tapl footl1 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
+xn4lr1 pbias tapl footl1 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr1 footl1 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r2 mid2 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
 xp3r2 pbias pbias mid2 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr2 pbias tapf footf2 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr2 footf2 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr2 pbias tapl footl2 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
+xn4lr2 pbias tapl footl2 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr2 footl2 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r3 mid3 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
 xp3r3 pbias pbias mid3 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr3 pbias tapf footf3 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr3 footf3 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr3 pbias tapl footl3 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
+xn4lr3 pbias tapl footl3 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr3 footl3 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r4 mid4 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
 xp3r4 pbias pbias mid4 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
 xn4fr4 pbias tapf footf4 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr4 footf4 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
-xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.3u l=16u ng=1 $ as n4l
+xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr4 footl4 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 .ends

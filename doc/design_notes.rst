@@ -273,12 +273,76 @@ Three attempts were made, each measured at tt:
   (current_fast 10.16 against 11.80 uA and current_lp 3.31 against 3.86 uA,
   schematic against extracted, old latch; drawn core page).
 
-What is left is mostly charge that both modes pay: the bit lines and sense
-nodes (about 250 fC), the controller's own switching, the latches' return of
-DOUT to '0' at every read and the SO reset. The low-power read pays in
-addition the static current of the replica (about 155 nA over the whole
-295 ns cycle, 45 fC) and of each inverter holding a '1' (about 40 fC for
-eight). Halving the low-power branch's current would save about 40 fC, but
-needs N4l twice as long, whose gate adds about as much charge on every sense
-node, or 0.15 um wide, whose spread breaks trip_spread_lp. current_lp stays on
-the pending list at 3.26 uA.
+After those three, current_lp read 3.23 uA (952 fC a read) at tt with the
+extracted core (commit 454605b). A copy of the whole circuit with a 0 V source
+in each block's supply no longer reached an operating point (gmin and source
+stepping failed at a stack node of the controller), so the fourth split left
+the circuit as it was: the same deck saved the channel current (PSP's ids) of
+every device with its drain or source on VCC and integrated it over the ten
+measured reads. Channel charge counts a device's own current and not the
+displacement current of its junctions, so the parts add to 1,063 fC against
+the 952 fC that VCC gave. A read's share, in fC:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Devices
+     - Charge a read
+   * - Source-line drivers P1 (the bit lines and sense nodes, 251 fC of it
+       through the cells)
+     - 278
+   * - Reset PMOS P6 of the eight inverters
+     - 173
+   * - Latches (DOUT drivers 129, second inverters 73, the rest 47)
+     - 249
+   * - Controller logic (bn 37, fenl 23, len and lenb 38, csel and cselb 32,
+       the phase complements 32, the rest 50)
+     - 212
+   * - Inverters' P2 (static current after a '1' trips, and mid)
+     - 69
+   * - Trip reference (replica's static current and its logic)
+     - 54
+   * - Row drivers
+     - 27
+
+Waveforms of one inverter over a low-power read showed where P6's share came
+from. As B rose, the footer N5l turned off within a few hundred picoseconds,
+while the clamp took the sense node from 0.43 V to ground over about 3 ns.
+N4l's gate then pulled its floating foot to -0.40 V, N4l conducted from SO
+into the foot, and P6 refilled it for the rest of the cycle: 1.3 uA at first,
+still 9 nA 140 ns later. A gate-charge deck at tt gave N4l (0.3 by 16 um)
+10 fC at 0.43 V on its gate, and N4f (3 by 1 um) 2.9 fC.
+
+The fourth attempt was measured at tt on the extracted core, with ``signoff
+sim`` on working trees of commit de9eba8 that held each step:
+
+* The footers follow RD and the mode and stay on through B. With the enable of
+  each mode taken from the trip reference, which already forms RD and MS for
+  its replica, the controller loses its footer logic (14 devices) and fenl no
+  longer switches. Footers that followed MS alone gave 3.03 uA, but
+  standby_leakage rose to 412 nA at ff_hot, because the eight pull-downs leak
+  with RD low; that is why the footers once followed B (design review, plan
+  row 3). Holding them through RD keeps standby at about 90 nA.
+* P6 went from 0.3 to 0.15 um, the minimum, because it only holds SO high
+  while B is high. That saved 2 fC a read in low-power mode and 0.13 uA in
+  fast mode.
+* N4l went from 0.3 by 16 um to 0.24 by 12.8 um in the inverters and the
+  replica, the same W/L and 64% of the gate, so that each read charges about
+  3.5 fC less on every sense node. The low-power sigma rose from 9.3 to 9.7 mV
+  at ff_hot (30 samples), against 13.3 mV.
+
+Tried and dropped in this attempt: N4f of 1.5 by 0.5 um (W/L of 3 on a quarter
+of the gate). It gave 2.86 uA and current_fast 10.06 uA, but at L of 0.5 um
+the device carries about a fifth of the current of the 3 by 1 um one at the
+fast tap (1.37 against 0.25 nA at ss_cold in a DC deck), pbias was 60 mV from
+settled at the first fast read, and trip_first_gap fell to 75 mV at ss_cold.
+
+With the three steps together, current_lp read 2.92 uA at tt (861 fC a read,
+of it 219 fC through the bit lines) and current_fast 11.26 uA (830 fC).
+standby_leakage gave 87.2 nA at ff_hot and access_fast 7.97 ns at ss_cold.
+The trip rows held at the five corners with 30 samples (low-power high end
+313.9 mV at ff_hot, gap at least 115.0 mV), and so did the first-read rows at
+ss_cold and sf_cold (first-read gap 110.1 mV at ss_cold). The change went to a
+reviewer, whose findings are rows E1 to E6 of the design review.
+

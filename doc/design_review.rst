@@ -42,7 +42,8 @@ Plan review
      - At ff_hot with SN clamped and MODE left fast, eight weak-inversion
        pull-downs leak 140 to 940 nA.
      - Breaks standby_leakage
-     - Footer N5 conducts only while B is low, a PMOS holds SO high while B is
+     - Footer N5 conducts only while RD is high (at first only while B was
+       low, see Review of the footer change), a PMOS holds SO high while B is
        high, and the trip reference is off while RD is low.
      - standby bench, clock stopped high and low
    * - 4
@@ -390,8 +391,9 @@ edge.
      - The new circuit fault is caught only at ss_cold, and it moves no
        figure of the model.
      - Medium
-     - Stated. It fails trip_change_gap at ss_cold (87 mV against 100 mV,
-       trip_first without mismatch, extracted core). The fault that moves a
+     - Stated. It fails trip_change_gap at ss_cold (96.9 mV against
+       100 mV after the footer change, trip_first without mismatch,
+       extracted core). The fault that moves a
        model figure comes with the model.
      - [[fault]] entry in signoff/ameread.toml
    * - D10
@@ -412,3 +414,72 @@ edge.
      - Measured. A trip_first run takes about 13 s of CPU at ss_cold with a
        2 ns step cap, against about 10 s before.
      - simulation cost page
+
+Review of the footer change
+---------------------------
+
+The inverters' footers now take the trip reference's enables (RD and MS for
+the fast branch, RD and not MS for the low-power branch) and stay on through
+B, the controller's footer logic is gone, N4l is 0.24 by 12.8 um and P6 is
+0.15 um wide (design notes, Low-power read charge). A third reviewer had only
+the specification and a description of the change, and ran single-inverter
+decks with sizes of its own where the description gave none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - With RD high and no read (A, B and C high, SN clamped), the selected
+       branch's N4 leaks through its footer. The reviewer's deck gave
+       1.25 uA for eight inverters at ff_hot in low-power mode, against
+       6 nA with footers that follow B.
+     - Medium
+     - Stated, with a measured figure. Standby is RD low, where both footers
+       are off (87 nA at ff_hot). With RD high and the clock stopped high
+       the whole read path draws 4.0 uA in fast mode and 0.49 uA in
+       low-power mode at ff_hot, most of it the trip reference, which is on
+       whenever RD is high in either design.
+     - standby bench; a copy of it with RD held high, extracted core
+   * - E2
+     - RD falling in mid-read turns the footers off at once, while the
+       latch is still open. SO of a '1' then rises and can cross mid-rail
+       about 0.9 ns later at ff_hot, before A closes the latch.
+     - Low
+     - Stated. A read that RD ends is not a valid read in either design,
+       because a bit that has not yet tripped reads '0'. The read cycle page
+       says that DOUT holds a valid byte only after a read that completes.
+     - logic bench (pending), which must drop RD in mid-read
+   * - E3
+     - The footer is now on while P6 resets SO and the clamp discharges SN,
+       a crowbar whose charge depends on how fast SN falls.
+     - Medium
+     - Measured in place. current_lp runs with every bit at '1' on the
+       extracted core and includes it: 2.92 uA at tt, 861 fC a read.
+     - current_lp and current_fast benches
+   * - E4
+     - The branch of the other mode still has a floating foot, which SN
+       still pulls below ground when it falls.
+     - Low
+     - Stated. It was so before, and its charge is in the measured currents.
+     - current_lp and current_fast benches
+   * - E5
+     - N4l as one finger of 12.8 um may lie outside the model's fitted
+       range of length.
+     - Doubt
+     - Not confirmed. The kit's model cards set no bound that the simulator
+       enforces, and the earlier N4l of 16 um had the same form. It stays an
+       open doubt on the model, not a measured fault.
+     - none
+   * - E6
+     - The plan's text still says that the footers are off while A, B and C
+       are high.
+     - Low
+     - Fixed in the documents: plan row 3 above, the design notes and the
+       drawn core page.
+     - none

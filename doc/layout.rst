@@ -45,7 +45,7 @@ each under its bit-line port. The bands, from the bottom:
    * - n5
      - N5f and N5l, the footers
    * - n4
-     - N4f at the top of the band beside N4l, turned so that its 16 um gate
+     - N4f at the top of the band beside N4l, turned so that its 12.8 um gate
        runs up the band. The pbias preset in the middle of the row, and the divider's foot switch at the end nearest the foot
    * - p
      - P2, P3 and P6 of each inverter, P2, P3 and the two pull-ups of each
@@ -77,7 +77,7 @@ metal2. Every net takes one metal3 track in each channel that it reaches,
 packed by the left edge at a 0.64 um pitch, and one metal4 riser joins its
 tracks in different channels. A turned N4l keeps its gate contact at the
 middle of its length and takes a via of the script's own there, which saves
-the sense node a 16 um bar of metal2.
+the sense node a 12.8 um bar of metal2.
 
 The two logic rows share one routing region each, between the row's nmos and
 its pmos, whose tracks run over the devices from one row of device centres
@@ -143,15 +143,15 @@ From ``signoff run signoff/ameread_core.toml`` on the layout as committed:
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - 191 devices and 47 ports match
+     - match (netgen counts 224 devices, 116 nets and 47 ports)
    * - Planted fault
      - caught by LVS (SO shorted to SN)
    * - Area
-     - 4,954 um2
+     - 4,855 um2
    * - Wiring capacitance, extracted
-     - 483 fF in all
+     - 441 fF in all
    * - core_trip, low-power trip, extracted, five corners
-     - 276.6 to 280.7 mV (80 to 320 mV)
+     - 276.5 to 280.1 mV (80 to 320 mV)
    * - core_trip, fast trip, extracted, five corners
      - 139.6 to 143.0 mV
 
@@ -194,10 +194,17 @@ every other net):
      - 46.2 fF, 31.8 fF, 33.4 fF
      - 29.5 fF, 28.7 fF, 28.5 fF
 
+The present drawing takes the inverters' footer enables from the trip
+reference instead of the controller (design notes, Low-power read charge), so
+fenf and fenl run from the reference's logic and carry 19.6 and 20.4 fF, but
+they switch only with RD and MODE. In its extraction bn carries 15.5 fF, the C
+and A complements 9.5 and 6.0 fF, csel and cselb 5.3 and 6.0 fF, pbias
+33.0 fF and the taps 27.2 and 24.3 fF.
+
 The benches at tt, each run with ``signoff sim signoff/ameread.toml BENCH
---corner tt`` on the extracted core (``--schematic`` for the first column).
-CPU is ngspice's own time for the attempt that finished, and in parentheses
-with an earlier attempt that stalled and was run again with a smaller step:
+--corner tt`` on the extracted core (``--schematic`` for the first column), on
+the working tree of the commit that brought the footer change. CPU is
+ngspice's own time:
 
 .. list-table::
    :header-rows: 1
@@ -208,63 +215,58 @@ with an earlier attempt that stalled and was run again with a smaller step:
      - Extracted
      - Specification
    * - current_fast
-     - 10.12 uA, 747 fC a read
-     - 11.76 uA, 868 fC a read
+     - 9.45 uA, 697 fC a read
+     - 11.26 uA, 830 fC a read
      - at most 12 uA
    * - current_fast, CPU
-     - 245 s
-     - 279 s
+     - 212 s
+     - 251 s
      -
    * - current_lp
-     - 2.85 uA, 841 fC a read
-     - 3.22 uA, 950 fC a read
+     - 2.56 uA, 756 fC a read
+     - 2.92 uA, 861 fC a read
      - at most 3 uA
    * - current_lp, CPU
-     - 351 s
-     - 516 s (913 s)
+     - 349 s
+     - 415 s
      -
    * - access, t_dout
-     - 3.03 ns
-     - 3.95 ns
+     - 2.84 ns
+     - 3.94 ns
      - at most 30 ns
    * - access, CPU
-     - 88 s
-     - 91 s
+     - 89 s
+     - 82 s
      -
 
-trip_first at ss_cold on the extracted core, with ``--samples 0`` for the
-gaps and with the rows' 30 samples for the trip points:
+The extracted wiring adds 133 fC to every fast read and 105 fC to every
+low-power read: the controller's lines, the sense nodes, which the bit lines
+charge, and the inverter outputs, which every '1' discharges.
+
+trip_first at ss_cold on the extracted core, from the same working tree, with
+the rows' 30 samples (``signoff sim signoff/ameread.toml trip_first --corner
+ss_cold --samples 30``):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 50 25 25
 
    * - Figure
-     - Schematic
      - Extracted
      - Row
    * - First read after RD rises, gap
-     - 106.8 mV
-     - 90.4 mV
+     - 110.1 mV
      - at least 100 mV
    * - First read after a mode change, gap
-     - 148.0 mV
-     - 104.3 mV
+     - 120.9 mV
      - at least 100 mV
    * - First fast read, 3-sigma ends
-     -
-     - 170.6 to 202.6 mV
+     - 153.8 to 182.1 mV
      - 80 to 320 mV
    * - First low-power read, 3-sigma ends
-     -
-     - 254.9 to 301.5 mV
+     - 260.9 to 295.9 mV
      - 80 to 320 mV
 
-The extracted wiring adds 121 fC to every fast read: the controller's lines,
-the sense nodes, which the bit lines charge, and the inverter outputs, which
-every '1' discharges. The first read after RD rises and the first after a
-change to fast mode trip higher than on the schematic, because pbias starts
-further from its settled level. The drawn pbias carries 30 fF of wire where
-the schematic assumed 6 fF, which slows its rise from the preset. The step
-capacitor that these figures include was later removed, and the sequencer now
-waits two clock periods instead (read cycle page).
+Without mismatch the first fast read trips at 166.4 mV against 140.3 mV
+settled, because pbias is still 26 mV short of its level when B falls. The drawn pbias carries
+33 fF of wire where the schematic assumed 6 fF, which slows that rise.

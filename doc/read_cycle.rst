@@ -11,7 +11,9 @@ The selected cells charge their bit lines, the inverters decide, and the
 latches stay transparent until A rises at the next rising edge. The sense
 window is about 35 ns in fast mode at 13.56 MHz and about 145 ns in
 low-power mode at 3.39 MHz, where the slow phase line also widens the gaps.
-A fall of RD raises A and then B and C at once, without a clock edge.
+A fall of RD raises A and then B and C at once, without a clock edge. RD
+also turns the inverters' footers off, so a read that RD ends is not a valid
+read, and DOUT holds a valid byte only after a read that completes.
 
 ROW, COL and MODE are synchronous inputs, sampled at the rising edge.
 

@@ -7,13 +7,13 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set sizes {
     ameread_sense 0.5  0.13 {xp2 xn5f xn5l}
     ameread_sense 0.5  0.7  {xp3}
-    ameread_sense 0.3  0.13 {xp6}
+    ameread_sense 0.15 0.13 {xp6}
     ameread_sense 3    1    {xn4f}
-    ameread_sense 0.3  16   {xn4l}
+    ameread_sense 0.24 12.8 {xn4l}
     ameread_tref  0.5  0.13 {xp2r? xn5fr? xn5lr?}
     ameread_tref  0.5  0.7  {xp3r?}
     ameread_tref  3    1    {xn4fr?}
-    ameread_tref  0.3  16   {xn4lr?}
+    ameread_tref  0.24 12.8 {xn4lr?}
     ameread_tref  0.6  0.13 {xp_rdb xp_msb xp_enf xp_enfb? xp_enl xp_enlb? xn_enfb? xn_enlb?}
     ameread_tref  0.3  0.13 {xn_rdb xn_msb xn_enf xn_enl xn_pre xp_pu xp_puf? xp_pul?}
     ameread_tref  2    0.13 {xp_head}
@@ -21,12 +21,12 @@ set sizes {
     ameread_tref  1    27.2 {xr_top}
     ameread_tref  1    11.8 {xr_mid}
     ameread_tref  1    11.5 {xr_bot}
-    ameread_ctrl  0.6  0.18 {xpa xpb xplb xpl xpcb xpcs xpff xplf}
+    ameread_ctrl  0.6  0.18 {xpa xpb xplb xpl xpcb xpcs}
     ameread_ctrl  0.3  0.18 {xpc xpz1 xpy1}
     ameread_ctrl  0.4  0.18 {xpe1 xpo1}
     ameread_ctrl  1.5  0.18 {xp1a xp1b}
-    ameread_ctrl  0.3  0.13 {xpd1 xpq1 xna xnb xnlb xnl xncb xncs xnf1 xnf2 xnff xnl1 xnl2 xnlf xnz1 xnz2 xny1 xny2}
-    ameread_ctrl  0.15 0.13 {xpm xpf1 xpf2 xpl1 xpl2 xpe2 xpo2 xpz2 xpy2 xpd2 xpd3 xpd4 xpq2 xpq3 xpq4 xnc xnm xn3?}
+    ameread_ctrl  0.3  0.13 {xpd1 xpq1 xna xnb xnlb xnl xncb xncs xnz1 xnz2 xny1 xny2}
+    ameread_ctrl  0.15 0.13 {xpe2 xpo2 xpz2 xpy2 xpd2 xpd3 xpd4 xpq2 xpq3 xpq4 xnc xn3?}
     ameread_ctrl  0.4  0.13 {xne1 xne2 xno1 xno2}
     ameread_ctrl  0.6  0.13 {xnd? xnq?}
     ameread_ctrl  0.5  0.13 {xn2a xn2b}

@@ -345,4 +345,3 @@ The trip rows held at the five corners with 30 samples (low-power high end
 313.9 mV at ff_hot, gap at least 115.0 mV), and so did the first-read rows at
 ss_cold and sf_cold (first-read gap 110.1 mV at ss_cold). The change went to a
 reviewer, whose findings are rows E1 to E6 of the design review.
-

@@ -106,6 +106,13 @@ by 8 ps at tt. The checkerboard at ss_cold then read 512 of 512 with no
 stalled part (``signoff sim signoff/ameread.toml checkerboard --corner
 ss_cold``, commit 454605b, 1,392 s of CPU in six parts, the longest 244 s).
 
+A looser setting then cost a bit. The checkerboard's fast parts had been
+given a 5 ns cap with reltol 2e-3, and in the CI run of commit a0d4eb9 part 1
+at tt read 127 of 128: DOUT1, latched at '0', read '1' 5 ns after A rose,
+with the latch already closed. The same deck at a 1 ns cap and the default
+reltol held the '0' and read 128, which points at the integration rather
+than the latch. The fast parts are back at a 1 ns cap.
+
 Trip reference at the first read
 --------------------------------
 

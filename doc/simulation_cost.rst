@@ -131,9 +131,6 @@ The measures that brought the runs within budget, with their effect:
      - 224 fewer devices, about 11% less CPU an iteration (access at tt,
        93 s against 83 s in back-to-back runs), and the stalled runs of the
        next section finish. t_dout moves by 8 ps at tt (3.984 to 3.993 ns).
-   * - Checkerboard's fast parts at a 5 ns cap and reltol 2e-3
-     - 26% fewer iterations. DOUT edges move by under 0.2 ns and A's by
-       under 50 ps, and the parts read 128 of 128 at tt and ss_cold.
    * - Checkerboard's low-power parts at a 2 ns cap
      - 13% fewer iterations. DOUT edges move by about 1 ns of a decision
        some 60 ns after A falls, and 16 reads of each column at ss_cold
@@ -150,6 +147,13 @@ The measures that brought the runs within budget, with their effect:
        (no mismatch)
 
 Tried and dropped, each on one or two parts:
+
+* A 5 ns cap with reltol 2e-3 in the checkerboard's fast parts. It took 26%
+  fewer iterations and read 128 of 128 at tt and ss_cold on commit 454605b,
+  but in the CI run of commit a0d4eb9 part 1 at tt read 127: 5 ns after A
+  rose, the latch of DOUT1, closed on a '0', had flipped to '1'. The same
+  deck at a 1 ns cap and the default reltol read 128 of 128 (285 against
+  208 s of CPU). The fast parts keep the 1 ns cap.
 
 * A 4 or 5 ns cap in low-power parts. Every run tried at ss_cold stalled
   within its first eight reads (four runs, at reltol 1e-3 and 2e-3, KLU and

@@ -5,7 +5,7 @@
 * ground through 1e15 ohm (under 10 pA in all), vntol and abstol are 10 uV and
 * 10 pA, far below the sense margins and the nA leakage that the benches judge,
 * and the decks cap the step at 1 ns (standby at 20 ns in its long rests, and
-* the checkerboard at 2 ns in low-power parts and 5 ns in fast ones).
+* the checkerboard at 2 ns in its low-power parts).
 .option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11
 
 * supplies, VCG through 1 kohm

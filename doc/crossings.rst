@@ -91,6 +91,10 @@ the read bench.
 Results
 -------
 
+These runs predate the change of the inverters' footers and of N4l and P6
+(design notes, Low-power read charge, commit 0c4c591), and the target has not
+been run on the present circuit.
+
 The target was run three times. The third run, on commit b403c0e, simulates
 the drawn core's extraction in every bench, with the sequencer that waits two
 clock periods after RD rises and after a mode change. It met all 17 items

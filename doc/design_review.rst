@@ -175,11 +175,11 @@ First landing
    * - R9
      - The low-power read draws 957 fC against the 885 fC that 3 uA allows.
      - Breaks current_lp
-     - Not fixed. The charge was split by block, and the latch's crowbar
-       current while SO falls slowly was removed with a new latch, which took
-       the extracted figure from 3.86 to 3.26 uA. Three attempts and what is
-       left are in the design notes.
-     - current_lp bench, listed in signoff/pending with its extracted figure
+     - Fixed in a fourth attempt. A new latch without the crowbar current
+       took the extracted figure from 3.86 to 3.26 uA. Footers that stay on
+       through B, a smaller N4l gate and a minimum P6 then took it to
+       2.92 uA (861 fC a read). The design notes keep the four attempts.
+     - current_lp bench, extracted core
 
 Second reading of the plan
 --------------------------

@@ -100,7 +100,9 @@ checkerboard's rows add its six parts.
      - 2.6
      - 2.0
 
-The low-power parts after the change ran from the deck that
+The fast parts' figures after the change are at a 5 ns cap, which was later
+dropped for the 1 ns cap of the read bench (Tried and dropped, below). The
+low-power parts after the change ran from the deck that
 scripts/wholerun.tcl writes, outside signoff, four at a time on three cores,
 and their timepoints and iterations exclude stalled attempts.
 
@@ -228,11 +230,11 @@ CPU time of the CI run
 ----------------------
 
 The figures below are from the CI run of `signoff run signoff/ameread.toml`
-on a clean clone of commit 814070f, with the drawn core's extraction in every
-bench. Other simulation jobs shared the same 8 cores during that run. CPU is
-the longest finished run of the bench (one part for the checkerboard and the
-low-supply bench), all attempts is the CPU of every ngspice run of the bench,
-stalled ones included.
+on a clean clone of commit 2279a45, with the drawn core's extraction in every
+bench and no other simulation on the machine. CPU is the longest finished run
+of the bench (one part for the checkerboard and the low-supply bench), and all
+attempts is the CPU of every ngspice run of the bench. They were copied from
+the runs' command logs.
 
 .. list-table::
    :header-rows: 1
@@ -247,146 +249,146 @@ stalled ones included.
    * - read
      - tt
      - 1
-     - 319
-     - 3,960
+     - 297
+     - 4,858
      - 1
-     - 319
+     - 297
    * - read
      - ss_cold
      - 1
-     - 347
-     - 3,899
+     - 294
+     - 4,706
      - 1
-     - 347
+     - 294
    * - read
      - ff_hot
      - 1
-     - 315
-     - 4,096
+     - 304
+     - 5,008
      - 1
-     - 315
+     - 304
    * - read
      - sf_cold
      - 1
-     - 341
-     - 4,145
+     - 322
+     - 5,029
      - 1
-     - 341
+     - 322
    * - read
      - fs_hot
      - 1
-     - 291
-     - 3,752
+     - 279
+     - 4,641
      - 1
-     - 291
+     - 279
    * - access
      - tt
      - 1
-     - 90
-     - 876
+     - 86
+     - 1,028
      - 1
-     - 90
+     - 86
    * - access
      - ss_cold
      - 1
-     - 102
-     - 856
+     - 87
+     - 988
      - 1
-     - 102
+     - 87
    * - access
      - ff_hot
      - 1
-     - 86
-     - 912
+     - 83
+     - 1,076
      - 1
-     - 86
+     - 83
    * - access
      - sf_cold
      - 1
-     - 102
-     - 927
+     - 96
+     - 1,084
      - 1
-     - 102
+     - 96
    * - access
      - fs_hot
      - 1
-     - 83
-     - 820
+     - 84
+     - 972
      - 1
-     - 83
+     - 84
    * - current_fast
      - tt
      - 1
-     - 313
-     - 3,711
-     - 2
-     - 553
+     - 243
+     - 3,105
+     - 1
+     - 243
    * - current_lp
      - tt
      - 1
-     - 468
-     - 6,194
+     - 383
+     - 6,646
      - 1
-     - 468
+     - 383
    * - standby
      - ff_hot
      - 1
-     - 106
-     - 1,146
+     - 97
+     - 1,326
      - 1
-     - 106
+     - 97
    * - checkerboard
      - tt
      - 6
-     - 377
-     - 25,234
-     - 7
-     - 2,135
+     - 290
+     - 20,889
+     - 6
+     - 1,442
    * - checkerboard
      - ss_cold
      - 6
-     - 401
-     - 26,148
-     - 7
-     - 2,146
+     - 291
+     - 20,178
+     - 6
+     - 1,470
    * - checkerboard
      - ff_hot
      - 6
-     - 345
-     - 25,012
+     - 284
+     - 21,633
      - 6
-     - 1,847
+     - 1,450
    * - checkerboard
      - sf_cold
      - 6
-     - 405
-     - 27,345
-     - 8
-     - 2,248
+     - 309
+     - 21,879
+     - 6
+     - 1,591
    * - checkerboard
      - fs_hot
      - 6
-     - 345
-     - 25,375
-     - 7
-     - 1,878
+     - 261
+     - 19,860
+     - 6
+     - 1,334
    * - read_lp
-     - tt, 0.9 V, 0 C
-     - 4
-     - 97
-     - 4,740
-     - 4
-     - 381
+     - tt_temp_0_vdd_0.9
+     - 2
+     - 136
+     - 4,936
+     - 2
+     - 272
    * - read_lp
-     - tt, 0.9 V, 70 C
-     - 4
-     - 93
-     - 4,669
-     - 4
-     - 367
+     - tt_temp_70_vdd_0.9
+     - 2
+     - 134
+     - 4,890
+     - 2
+     - 265
 
-The whole-circuit runs took 14,205 s of CPU in all, and the longest finished
-run took 468 s, within 10 minutes. Six runs stalled and were finished by the
-runner at a tighter cap: current_fast at tt (at the RD input driver) and five
-checkerboard parts (one each at tt, ss_cold and fs_hot, two at sf_cold). The
-whole CI run took 3,792 s of wall time, above the 30-minute aim.
+The whole-circuit runs took 10,479 s of CPU in all, and the longest run,
+current_lp at tt, took 383 s, within 10 minutes. No run stalled, so every
+bench took one attempt a part. The whole CI run took 1,536 s of wall time
+(``time bash .ci/run``), within the 30-minute aim, of it 1,494 s in the spec
+check of the read path.

@@ -29,23 +29,23 @@ The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv
 
 ## Results
 
-The figures are from the CI run of `signoff run signoff/ameread.toml` on a clean clone of commit 814070f, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). ameread_core (the sensing inverters, the trip reference and the charge controller) is simulated from its drawn layout's capacitance extraction in every bench; the muxes, latches, row drivers and the sequencer are schematic netlists. Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
+The figures are from the CI run of `signoff run signoff/ameread.toml` on a clean clone of commit 2279a45, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). ameread_core (the sensing inverters, the trip reference and the charge controller) is simulated from its drawn layout's capacitance extraction in every bench; the muxes, latches, row drivers and the sequencer are schematic netlists. Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
 
 | Row | Specification | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | read_tt, bits of 8 fast and 4 low-power reads | at least 96 | 96 | tt | 0 | met |
 | read, the same at every corner | at least 96 | 96 | all five | 0 | met |
-| access_fast, DOUT valid after A falls | at most 30 ns | 8.18 ns | ss_cold | 21.8 ns | met |
-| access_fast_stretch | at most 20 ns | 8.18 ns | ss_cold | 11.8 ns | met (stretch) |
-| current_fast, at 13.56 MHz | at most 12 uA | 11.97 uA (883 fC a read) | tt | 0.03 uA | met |
-| current_lp, at 3.39 MHz | at most 3 uA | 3.26 uA (961 fC a read) | tt | -0.26 uA | missed |
-| standby_leakage | at most 200 nA | 90.5 nA | ff_hot | 110 nA | met |
+| access_fast, DOUT valid after A falls | at most 30 ns | 7.97 ns | ss_cold | 22.0 ns | met |
+| access_fast_stretch | at most 20 ns | 7.97 ns | ss_cold | 12.0 ns | met (stretch) |
+| current_fast, at 13.56 MHz | at most 12 uA | 11.26 uA (830 fC a read) | tt | 0.74 uA | met |
+| current_lp, at 3.39 MHz | at most 3 uA | 2.92 uA (861 fC a read) | tt | 0.08 uA | met |
+| standby_leakage | at most 200 nA | 87.2 nA | ff_hot | 113 nA | met |
 | checkerboard and its inverse | at least 512 | 512 | all five | 0 | met |
-| trip_fast | 80 to 320 mV | 124.2 to 156.5 mV | ss_cold | 44 mV | met |
-| trip_lp | 80 to 320 mV | 253.2 to 316.1 mV | ff_hot | 3.9 mV | met |
-| trip_gap, low end | at least 100 mV | 116.5 mV | ff_hot | 16.5 mV | met |
-| trip_spread_fast, sigma | at most 13.33 mV | 5.38 mV | ss_cold | 8.0 mV | met |
-| trip_spread_lp, sigma | at most 13.33 mV | 10.48 mV | ff_hot | 2.9 mV | met |
+| trip_fast | 80 to 320 mV | 127.6 to 157.0 mV | ss_cold | 47.6 mV | met |
+| trip_lp | 80 to 320 mV | 254.0 to 313.9 mV | ff_hot | 6.1 mV | met |
+| trip_gap, low end | at least 100 mV | 115.0 mV | ff_hot | 15.0 mV | met |
+| trip_spread_fast, sigma | at most 13.33 mV | 4.66 mV | ss_cold | 8.7 mV | met |
+| trip_spread_lp, sigma | at most 13.33 mV | 9.79 mV | ff_hot | 3.5 mV | met |
 | lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
 | model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
 
@@ -53,17 +53,18 @@ The project adds its own rows on the read cycle (read bench) and on the first re
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| read_gap_bc_a, B and C low before A falls | at least 1 ns | 1.82 ns | sf_cold | met |
-| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.57 ns | sf_cold | met |
-| read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.5 ns | ss_cold | met |
+| read_gap_bc_a, B and C low before A falls | at least 1 ns | 1.83 ns | sf_cold | met |
+| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.59 ns | sf_cold | met |
+| read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.4 ns | ss_cold | met |
 | read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
-| trip_first_gap, first reads after RD rises | at least 100 mV | 111.4 mV * | ss_cold | met |
-| trip_change_gap, first reads after a mode change | at least 100 mV | 121.0 mV * | ss_cold | met |
-| trip_change_fast, first fast read after a mode change, 3-sigma low end | 80 to 320 mV | 130.0 mV * | sf_cold | met |
+| trip_first_fast, first fast read after RD rises, 3-sigma ends | 80 to 320 mV | 129.8 to 182.1 mV | fs_hot, ss_cold | met |
+| trip_first_gap, first reads after RD rises | at least 100 mV | 110.1 mV | ss_cold | met |
+| trip_change_fast, first fast read after a mode change, 3-sigma ends | 80 to 320 mV | 131.6 to 167.9 mV | fs_hot, ss_cold | met |
+| trip_change_gap, first reads after a mode change | at least 100 mV | 120.9 mV | ss_cold | met |
 
-ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.6 nA in standby at ff_hot. Every unmet row and unbuilt part is listed with its reason in signoff/pending. The CI run took 3,792 s of wall time, above the 30-minute aim, while other simulation jobs shared the same 8 cores. It ended SIGNOFF FAIL on one row that was not yet listed, trip_change_fast at sf_cold (72.8 mV at the 3-sigma low end against 80 mV).
+ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.0 nA in standby at ff_hot. The planted circuit fault is caught by trip_change_gap. Every unbuilt part is listed with its reason in signoff/pending, and the run ends SIGNOFF OPEN on them alone. The CI run took 1,536 s of wall time on 8 cores, and its longest whole-circuit run 383 s of CPU (doc/simulation_cost.rst).
 
-The figures marked * are from `signoff sim` of the trip_first bench at ss_cold and sf_cold (30 samples, extracted core) on commit b403c0e, after the sequencer began to wait two clock periods after RD rises and after a mode change (doc/read_cycle.rst). The other figures of the tables are from the CI run of commit 814070f, before that change. `make crossings` on commit b403c0e met all 17 of its items on the extracted core (doc/crossings.rst).
+`make crossings` was last run on commit b403c0e, before the footer change of the design notes (Low-power read charge), and met all 17 of its items on the extracted core (doc/crossings.rst). It has not been run on the present circuit.
 
 ## Running it
 

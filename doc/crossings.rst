@@ -91,15 +91,12 @@ the read bench.
 Results
 -------
 
-These runs predate the change of the inverters' footers and of N4l and P6
-(design notes, Low-power read charge, commit 0c4c591), and the target has not
-been run on the present circuit.
-
-The target was run three times. The third run, on commit b403c0e, simulates
-the drawn core's extraction in every bench, with the sequencer that waits two
-clock periods after RD rises and after a mode change. It met all 17 items
-(25 minutes of wall time on two cores). The worst figure of each row over the
-six crossings:
+The fourth run, on commit 9269378, simulates the drawn core's extraction in
+every bench, after the change of the inverters' footers and of N4l and P6
+(design notes, Low-power read charge). It met all 17 items. It was run as
+``signoff run crossings/ameread_crossings.toml --only spec -j 6 --out
+build/crossings``, six runs at a time, and its spec check took 366 s of wall
+time. The worst figure of each row over the six crossings:
 
 .. list-table::
    :header-rows: 1
@@ -110,51 +107,51 @@ six crossings:
      - Crossing
    * - trip_fast, low end
      - 80 to 320 mV
-     - 119.8 mV
+     - 127.4 mV
      - fs_cold
    * - trip_lp, high end
      - 80 to 320 mV
-     - 313.8 mV
+     - 310.6 mV
      - ff_cold
    * - trip_gap, low end
      - at least 100 mV
-     - 114.6 mV
+     - 118.0 mV
      - sf_hot
    * - trip_spread_fast, sigma
      - at most 13.33 mV
-     - 6.44 mV
+     - 4.42 mV
      - fs_cold
    * - trip_spread_lp, sigma
      - at most 13.33 mV
-     - 11.17 mV
+     - 9.04 mV
      - ff_cold
    * - trip_first_fast, low end
      - 80 to 320 mV
-     - 128.5 mV
+     - 127.1 mV
      - fs_cold
    * - trip_first_lp, high end
      - 80 to 320 mV
-     - 299.3 mV
+     - 306.7 mV
      - ff_cold
    * - trip_change_fast, low end
      - 80 to 320 mV
-     - 123.8 mV
+     - 130.1 mV
      - fs_cold
    * - trip_change_lp, high end
      - 80 to 320 mV
-     - 312.6 mV
+     - 309.6 mV
      - ff_cold
    * - trip_first_gap
      - at least 100 mV
-     - 135.7 mV
+     - 135.1 mV
      - sf_hot
    * - trip_change_gap
      - at least 100 mV
-     - 135.7 mV
+     - 135.1 mV
      - sf_hot
    * - access_fast
      - at most 30 ns
-     - 5.59 ns
+     - 5.57 ns
      - ss_hot
    * - access_bits
      - 24 bits
@@ -178,16 +175,20 @@ six crossings:
      - all six
 
 Every block works at every crossing. The tightest points are the low-power
-trip's high end at ff_cold, 313.8 mV against 320 mV, where the high supply
-and the cold die give the largest spread (sigma 11.17 mV), and the latch's
-gap at ff_cold, 1.42 ns against 1 ns, where the fast cells shorten the
-sequencer's delay chain. The first reads now trip within 1.5 mV of their
-settled level at every crossing: the cold crossings have fast nmos or a high
-supply, which give the replica more current than at ss_cold, where the
-corners of the limits keep the tightest first-read gap (111 mV).
+trip's high end at ff_cold, 310.6 mV against 320 mV, where the high supply and
+the cold die give the largest spread (sigma 9.04 mV), and the latch's gap at
+ff_cold, 1.42 ns against 1 ns, where the fast cells shorten the sequencer's
+delay chain. The first reads' 3-sigma ends lie within 4 mV of the settled
+trip's at every crossing: the cold crossings have fast nmos or a high supply, which give the
+replica more current than at ss_cold, where the corners of the limits keep the
+tightest first-read gap (110.1 mV).
 
 Earlier runs
 ------------
+
+The third run, on commit b403c0e, before the footer change, also met all 17
+items (25 minutes of wall time on two cores). Its tightest point was the
+low-power trip's high end at ff_cold, 313.8 mV.
 
 The first two runs simulated the schematic of the core. The second, on
 commit da51e67, with the repaired trip reference and the sequencer that

@@ -64,7 +64,7 @@ The project adds its own rows on the read cycle (read bench) and on the first re
 
 ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.0 nA in standby at ff_hot. The planted circuit fault is caught by trip_change_gap. Every unbuilt part is listed with its reason in signoff/pending, and the run ends SIGNOFF OPEN on them alone. The CI run took 1,536 s of wall time on 8 cores, and its longest whole-circuit run 383 s of CPU (doc/simulation_cost.rst).
 
-`make crossings`, run on commit 9269378 with six runs at a time, met all 17 of its items on the extracted core at the six crossings of the ranges; its tightest point is the low-power trip's high end at ff_cold, 310.6 mV (doc/crossings.rst).
+The crossings configuration, run on commit 9269378 with `signoff run crossings/ameread_crossings.toml --only spec -j 6` (the command of `make crossings` with six runs at a time), met all 17 of its items on the extracted core at the six crossings of the ranges. Its tightest point is the low-power trip's high end at ff_cold, 310.6 mV (doc/crossings.rst).
 
 ## Running it
 

@@ -64,7 +64,7 @@ columns together, from the output down. A local search moves blocks of
 columns wherever the total span of the nets shrinks, the single row is then
 folded in two, and a further search, restarted from twenty perturbed folds
 with a fixed seed, charges extra for a net that crosses between the rows, for
-bn, fenf or fenl in the upper row and for a clamp gate line that ends in the
+bn in the upper row and for a clamp gate line that ends in the
 lower one.
 
 Wiring

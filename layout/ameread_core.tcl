@@ -630,8 +630,8 @@ set reference [best_order $reference]
 # The controller folds into two rows, back to back on their pmos, the lower
 # row next to the sensing row. A net that crosses between them costs two
 # columns of track, a clamp gate line that ends in the lower row three, and
-# bn, fenf or fenl twelve for any pin in the upper row, which keeps their
-# drivers and the gates on bn next to the sensing row. These costs gave the
+# bn twelve for any pin in the upper row, which keeps its driver and its
+# gates next to the sensing row. These costs gave the
 # least wire of the sets tried.
 proc fold_cost {rows} {
     set low [lrepeat $::net_count 1e9]
@@ -726,7 +726,7 @@ proc fold {units} {
     set ::low_row {}
     set ::high_row {}
     foreach {net id} $::net_names {
-        lappend ::low_row [expr {$net in {bn fenf fenl}}]
+        lappend ::low_row [expr {$net eq "bn"}]
         lappend ::high_row [expr {$net in {xctrl/n3even xctrl/n3odd}}]
     }
     set total 0

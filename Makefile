@@ -4,7 +4,7 @@ export PDK_ROOT
 BENCHES := read access current_fast current_lp standby read_lp_1 read_lp_2 checkerboard_1 checkerboard_2 checkerboard_3 checkerboard_4 checkerboard_5 checkerboard_6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views benches check check-parts test crossings clean
+.PHONY: all views benches check check-parts test crossings trip-mismatch clean
 
 all: views
 	signoff sim signoff/ameread.toml read --corner tt
@@ -28,6 +28,10 @@ test: views check
 # outside CI, two runs at a time
 crossings: views
 	signoff run crossings/ameread_crossings.toml --only spec -j 2 --out build/crossings
+
+# outside CI, the trip benches with 200 samples at the hot corners, four runs at a time
+trip-mismatch: views
+	signoff sim signoff/ameread.toml trip trip_first --corner ff_hot,fs_hot --samples 200 -j 4 --out build/trip_mismatch
 
 clean:
 	rm -rf build

@@ -337,8 +337,11 @@ foreach role {p2 p3} {
 foreach role {p2 p3 p6} {
     set base($role) [expr {$y_p - [centre $role]}]
 }
-set y(bn) [expr {$base(p6) + [rel p6 G 1]}]
-set y(rep) [expr {$y(bn) + 0.6}]
+set y(bn) 0
+foreach role {p2 p3 p6} {
+    set y(bn) [expr {max($y(bn), $base($role) + [rel $role box 3] + 0.35)}]
+}
+set y(rep) [expr {$y(bn) + 1.6}]
 
 set base(n4f) [expr {-0.55 - [rel n4f box 3]}]
 set y(so) [expr {$base(n4f) + [rel n4f active 1] - 0.22}]
@@ -348,7 +351,7 @@ foreach role {n5f n5l} {
     set base($role) [expr {$y(vss) - 0.55 - [rel $role active 1]}]
 }
 set y(fenf) [expr {min($base(n5f) + [rel n5f box 1], $base(n5l) + [rel n5l box 1]) - 0.35}]
-set y(fenl) [expr {$y(fenf) - 0.5}]
+set y(fenl) [expr {$y(fenf) - 1.0}]
 foreach role {puf pul} {
     set base($role) [expr {$y(fenl) - 0.4 - [rel $role box 3]}]
 }
@@ -409,8 +412,8 @@ proc place_unit {column x} {
         via via1 $sx [expr {$sy - 0.4}]
         wire metal2 $sx [expr {$sy - 0.4}] $sx [lindex $::sheet 1]
         lassign [dict get $t(p6) G] gx gy
-        via via2 $gx $gy 0
-        rect metal2 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
+        wire metal2 $gx $gy $gx $y(bn)
+        via via2 $gx $y(bn)
     } else {
         wire metal2 $sx $sy $sx $y(rep)
         via via2 $sx $y(rep) 0
@@ -607,6 +610,18 @@ lassign [dict get $r(r_top) R2] vx vy
 rect metal1 [expr {$vx - 0.3}] [expr {$vy - 0.15}] [expr {$vx + 0.3}] [expr {$vy + 0.15}]
 pin vcg metal1 $vx $vy
 
+# Shields between neighbouring units: vcc on metal1 down to the stripe,
+# vss on metal1 and metal2 from under the stripe to the vss rail.
+foreach {column x} [concat $columns [list end [expr {$x_end - 0.4 - [width_of $end(head)] / 2 + 0.31}]]] {
+    set x [expr {$x + 0.05}]
+    wire metal1 $x [expr {$y(bn) - 0.3}] $x [lindex $sheet 0]
+    via via1 $x [expr {[lindex $sheet 0] + 0.3}]
+    foreach layer {metal1 metal2} {
+        wire $layer $x [expr {[lindex $sheet 0] - 0.45}] $x $y(vss)
+    }
+    via via1 $x $y(vss)
+}
+
 # the units
 foreach {column x} $columns {
     switch -glob $column {
@@ -617,7 +632,8 @@ foreach {column x} $columns {
 }
 
 # right end wiring
-lassign [dict get $head D] hx
+lassign [dict get $head D] hx hy
+wire metal1 $hx $hy $hx $y(rep) 0.26
 stack via1 via2 $hx $y(rep)
 lassign [dict get $head S] sx sy
 via via1 $sx $sy
@@ -646,10 +662,10 @@ foreach device [list $head $preset $supply] {
 
 # rails and buses along the row
 set x_row_start [lindex $columns 1]
-set x_fenl [expr {$x_rdb + 0.6}]
-set x_fenf [expr {$x_fenl + 0.6}]
-set x_vss [expr {$x_fenf + 0.6}]
-set x_vcc [expr {$x_vss + 0.6}]
+set x_fenl [expr {$x_rdb + 1.2}]
+set x_fenf [expr {$x_fenl + 1.2}]
+set x_vss [expr {$x_fenf + 1.2}]
+set x_vcc [expr {$x_vss + 1.2}]
 rect metal2 [expr {$x_div - 0.6}] [expr {$y(vss) - 0.2}] $x_vss [expr {$y(vss) + 0.2}]
 proc column_x {name} {
     lindex $::columns [expr {[lsearch $::columns $name] + 1}]
@@ -676,7 +692,7 @@ rect nwell $x_row_start [expr {$y(vccb) - 0.5}] $x_stripe_end [expr {$y(fenl) - 
 # takes its via, clear of the gate's contact. Tracks are listed from the
 # bottom, several nets to a track where their spans do not meet. A net of
 # one column needs no track.
-proc logic_row {columns tracks straps x0 y0 supplies {reach {}}} {
+proc logic_row {columns tracks straps x0 y0 supplies {reach {}} {lower_ties 1}} {
     lassign $supplies lower_supply upper_supply
     set left $x0
     set placed {}
@@ -707,7 +723,7 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}}} {
     }
     set y_lower_top [expr {$y0 + 0.9 + 0.37 + $lower_width}]
     set y_track [expr {$y_lower_top + 0.4}]
-    set y_upper_bottom [expr {$y_track + 0.5 * max(0, [llength $tracks] - 1) + 0.4}]
+    set y_upper_bottom [expr {$y_track + $::track_pitch * max(0, [llength $tracks] - 1) + 0.4}]
     set y_top [expr {$upper_width ? $y_upper_bottom + 0.37 + $upper_width + 0.9 : $y_upper_bottom}]
 
     # devices, with supplies to the rails, stack nodes strapped outside the
@@ -717,7 +733,9 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}}} {
     foreach entry $placed {
         lassign $entry column x h
         if {$column eq "ties"} {
-            tie [expr {$lower_supply eq "vcc" ? "n" : "p"}] $x $y0
+            if {$lower_ties} {
+                tie [expr {$lower_supply eq "vcc" ? "n" : "p"}] $x $y0
+            }
             if {$upper_width} {
                 tie [expr {$upper_supply eq "vcc" ? "n" : "p"}] $x $y_top
             }
@@ -763,7 +781,7 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}}} {
     set segments {}
     foreach track $tracks {
         foreach net $track {
-            dict set track_y $net [expr {$y_track + 0.5 * $index}]
+            dict set track_y $net [expr {$y_track + $::track_pitch * $index}]
         }
         incr index
     }
@@ -858,25 +876,30 @@ set logic {
     {xtref/xp_enlb1 xtref/xn_enlb1} {xtref/xp_enlb2 xtref/xn_enlb2} {xtref/xp_enl xtref/xn_enl}
     ties
 }
+# Tracks from the bottom. The five long lines that switch in every read
+# keep a short or empty track between them.
 set logic_tracks {
-    {lenb xctrl/p1gate0 xctrl/p1gate1 xctrl/n3even xctrl/n3odd ms}
-    {xctrl/n2gate0 xctrl/n2gate1 xtref/enfb}
-    {xctrl/abar xtref/enlb}
-    {xctrl/cbar xtref/msb}
+    {rd}
+    {lenb xctrl/p1gate0 xctrl/p1gate1 xctrl/n3odd xtref/enfb}
+    {xctrl/abar xctrl/n3even ms}
+    {xctrl/n2gate0 xctrl/n2gate1 xtref/msb}
     {bn xtref/rdb}
-    {cselb}
-    {csel fenf}
-    {rd fenl}
+    {}
+    {xctrl/cbar xtref/enlb}
+    {}
+    {cselb fenf}
+    {}
+    {csel fenl}
 }
+set track_pitch 0.8
 set stack_nodes {
     xctrl/zero1 xctrl/zero2 xctrl/zero3 xctrl/one1 xctrl/one2 xctrl/one3
     xctrl/evenmid xctrl/oddmid xctrl/zeromid xctrl/onemid xtref/enfs xtref/enls
 }
 set clamps {ties}
-foreach letter {a b c d e f g h i j k l m n o p} {
-    lappend clamps [list xctrl/xn3$letter ""]
+foreach letter {a c e g i k m o ties b d f h j l n p ties} {
+    lappend clamps [expr {$letter eq "ties" ? "ties" : [list xctrl/xn3$letter ""]}]
 }
-lappend clamps ties
 
 set x_vcc_risers [lmap {column x} $columns {if {$column ne "ties"} continue; expr {$x + $ties_width / 2}}]
 set ends [dict create left [expr {$x_rd - 0.6}] right [expr {$x_vcc + 0.3}]]
@@ -884,13 +907,11 @@ set y_logic [expr {max($y(rep) + 0.6, [lindex [dict get $head active] 1] + 0.5)}
 set x_logic [expr {$x_row_start + 2}]
 set logic_reach [dict create rd $x_rd xtref/rdb $x_rdb fenf $x_fenf fenl $x_fenl]
 set control [logic_row $logic $logic_tracks $stack_nodes $x_logic $y_logic {vcc vss} $logic_reach]
-set clamp_x [expr {$x_logic + ([dict get $control right] - $x_logic) / 4}]
-set risers {}
-foreach net {xctrl/n3even xctrl/n3odd} {
-    lassign [dict get $control span $net] from to
-    dict set risers $net [expr {($from + $to) / 2}]
-}
-set bank [logic_row $clamps {{xctrl/n3even} {xctrl/n3odd}} {} $clamp_x [dict get $control y_top] {vss vss} $risers]
+
+# the even clamps stand left of the odd ones, over the gates that drive them
+set risers [dict create xctrl/n3even [lindex [dict get $control span xctrl/n3even] 1] xctrl/n3odd [lindex [dict get $control span xctrl/n3odd] 0]]
+set clamp_x [expr {([dict get $risers xctrl/n3even] + [dict get $risers xctrl/n3odd]) / 2 - 14.1}]
+set bank [logic_row $clamps {{xctrl/n3even xctrl/n3odd}} {} $clamp_x [dict get $control y_top] {vss vss} $risers 0]
 
 # risers on metal4
 proc riser {x y1 y2} {

@@ -5,12 +5,8 @@ proc fail {message} {
     exit 1
 }
 
-# lengths are in um; magic's internal unit is 5 nm
-proc u {value} { expr {int(round($value * 200.0))} }
-
-# netlist: every device with its nets and the generator parameters that the schematic gives
+# netlist: every device with its nets and the parameters the schematic gives
 proc read_cells {paths} {
-    set cells [dict create]
     foreach path $paths {
         set file [open $path]
         set text [string map {"\n+" " "} [read $file]]
@@ -18,18 +14,17 @@ proc read_cells {paths} {
         foreach line [split $text \n] {
             regsub {\s+[;$].*} $line {} line
             set words [regexp -all -inline {\S+} $line]
-            if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
-            switch -nocase -glob -- [lindex $words 0] {
+            switch -glob -- [string tolower [lindex $words 0]] {
+                "" - "\\**" - .ends* {}
                 .subckt {
                     set cell [lindex $words 1]
                     dict set cells $cell ports [lrange $words 2 end]
                     dict set cells $cell elements {}
                 }
-                .ends* {}
                 x* {
                     set nodes [lsearch -all -inline -not [lrange $words 1 end] *=*]
                     set parameters {}
-                    foreach pair [lsearch -all -inline [lrange $words 1 end] *=*] {
+                    foreach pair [lsearch -all -inline $words *=*] {
                         lassign [split $pair =] key value
                         set value [string map {u e-6} $value]
                         if {$key in {w l}} {
@@ -52,11 +47,10 @@ proc flatten {cells cell prefix nets} {
     set ports [dict get $cells $cell ports]
     foreach element [dict get $cells $cell elements] {
         lassign $element instance nodes model parameters
-        set mapped {}
-        foreach node $nodes {
+        set mapped [lmap node $nodes {
             set index [lsearch -exact $ports $node]
-            lappend mapped [expr {$index >= 0 ? [lindex $nets $index] : "$prefix$node"}]
-        }
+            expr {$index >= 0 ? [lindex $nets $index] : "$prefix$node"}
+        }]
         if {[dict exists $cells $model]} {
             flatten $cells $model "$prefix$instance/" $mapped
         } elseif {$model in {sg13_lv_nmos sg13_lv_pmos rhigh}} {
@@ -68,20 +62,20 @@ proc flatten {cells cell prefix nets} {
 }
 
 set cells [read_cells [lmap cell {core ctrl tref sense} {file join $root cells/ameread_$cell.sp}]]
-set devices [dict create]
 flatten $cells ameread_core "" [dict get $cells ameread_core ports]
 load ameread_core
 units internal
 
-# generated cells
+# generated cells, in um
 # A bar contact breaks CntB.h1, and the generator's vias on a small device's
-# source and drain sit too close to its gate via (M2.b), so the sources and
+# source and drain sit too close to its gate via (M2.b), so sources and
 # drains take vias of ours.
 proc generate {model parameters gate gate_via} {
     set key [list $model $parameters $gate $gate_via]
     if {[info exists ::generated($key)]} {
         return $::generated($key)
     }
+    set labels {D S G}
     if {$model eq "rhigh"} {
         set parameters [dict merge $parameters {bar 0 guard 0 vias 0}]
         set labels {R1 R2}
@@ -91,7 +85,6 @@ proc generate {model parameters gate gate_via} {
         if {$gate eq "side"} {
             dict set parameters polycov 10
         }
-        set labels {D S G}
     }
     set parameters [sg13g2::${model}_check [dict merge [sg13g2::${model}_defaults] $parameters]]
     set name ${model}_[magic::get_gencell_hash $parameters]
@@ -102,7 +95,6 @@ proc generate {model parameters gate gate_via} {
     property gencell $model
     property parameters $parameters
     popstack
-
     load $name
     select top cell
     set info [dict create cell $name box [lmap value [box values] {expr {$value / 200.0}}]]
@@ -112,32 +104,27 @@ proc generate {model parameters gate gate_via} {
     }
     load ameread_core
     set ::generated($key) $info
-    return $info
 }
 
 # magic's orientations: 90 turns clockwise, h flips left to right
 proc orient {orientation point} {
     lassign $point x y
-    switch $orientation {
-        90 {list $y [expr {-$x}]}
-        h {list [expr {-$x}] $y}
-        default {list $x $y}
-    }
+    dict get [list 90 [list $y [expr {-$x}]] h [list [expr {-$x}] $y] 0 $point] $orientation
 }
 
 # A form is the side of the gate contact (down, up, or turned to run along
 # the left side), then h to swap source and drain, and bare for a gate
 # contact without the generator's via.
-proc shape {model parameters form} {
+proc shape {path form} {
+    lassign [dict get $::devices $path] model nets parameters
     set side [lindex $form 0]
-    set gate [dict get {down bottom up top turned side {} {}} $side]
-    set info [generate $model $parameters $gate [expr {$side eq "turned" || "bare" in $form ? 0 : 100}]]
+    set info [generate $model $parameters [dict get {down bottom up top turned side {} {}} $side] [expr {$side eq "turned" || "bare" in $form ? 0 : 100}]]
     set orientation [expr {$side eq "turned" ? 90 : ("h" in $form ? "h" : 0)}]
     lassign [dict get $info box] x1 y1 x2 y2
     lassign [orient $orientation [list $x1 $y1]] xa ya
     lassign [orient $orientation [list $x2 $y2]] xb yb
-    set box [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
-    set result [dict create cell [dict get $info cell] orientation $orientation box $box]
+    set result [dict create cell [dict get $info cell] orientation $orientation \
+        box [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]]
     foreach label {D S G R1 R2} {
         if {[dict exists $info $label]} {
             dict set result $label [orient $orientation [dict get $info $label]]
@@ -159,35 +146,25 @@ proc shape {model parameters form} {
     return $result
 }
 
-proc shape_of {path form} {
-    lassign [dict get $::devices $path] model nets parameters
-    shape $model $parameters $form
-}
-
 proc width_of {shape} {
-    lassign [dict get $shape box] x1 y1 x2 y2
+    lassign [dict get $shape box] x1 - x2
     expr {$x2 - $x1}
 }
 
-# a device of the schematic, placed with its origin at x y; returns its
-# terminals in place
-proc put {path form x y} {
-    if {![dict exists $::devices $path]} {
-        fail "no device $path"
+# a device of the schematic, or a dummy, with its origin at x y; returns its
+# terminals and outline in place
+proc put {path form x y {name ""}} {
+    set shape [shape $path $form]
+    if {$name eq ""} {
+        if {[info exists ::placed($path)]} {
+            fail "$path placed twice"
+        }
+        set ::placed($path) 1
+        set name [string map {/ _} $path]
     }
-    if {[info exists ::placed($path)]} {
-        fail "$path placed twice"
-    }
-    lassign [dict get $::devices $path] model nets parameters
-    set ::placed($path) $nets
-    put_shape [string map {/ _} $path] [shape $model $parameters $form] $x $y
-}
-
-proc put_shape {name shape x y} {
     box values [u $x] [u $y] [u $x] [u $y]
     getcell [dict get $shape cell] [dict get $shape orientation] child 0 0 parent [u $x] [u $y]
     identify $name
-    set placed [dict create]
     foreach key {D S G R1 R2} {
         if {[dict exists $shape $key]} {
             lassign [dict get $shape $key] px py
@@ -197,82 +174,84 @@ proc put_shape {name shape x y} {
     lassign [dict get $shape box] x1 y1 x2 y2
     dict set placed box [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
     if {[dict exists $shape active]} {
-        lassign [dict get $shape active] low high
-        dict set placed active [list [expr {$y + $low}] [expr {$y + $high}]]
+        dict set placed active [lmap value [dict get $shape active] {expr {$y + $value}}]
     }
     return $placed
-}
-
-proc size {path} {
-    lindex [dict get $::devices $path] 2
 }
 
 proc net_of {path terminal} {
     lindex [dict get $::devices $path] 1 [dict get {D 0 G 1 S 2} $terminal]
 }
 
-# drawing
-proc rect {layer x1 y1 x2 y2} {
+# drawing; magic's internal unit is 5 nm
+proc u {value} { expr {int(round($value * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2 {action paint}} {
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
+    $action $layer
 }
 
-proc clear {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    erase $layer
+proc square {layer x y {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# a wire of width 0.2 from x1 y1 to x2 y2, both ends covered
-proc wire {layer x1 y1 x2 y2 {width 0.2}} {
+# a wire through the points given, its ends covered
+proc wire {layer args} {
+    set width 0.2
+    if {[llength $args] % 2} {
+        set width [lindex $args end]
+        set args [lrange $args 0 end-1]
+    }
     set half [expr {$width / 2}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
 }
 
 # a cut with its pads, long along the wire
 proc via {cut x y {vertical 1}} {
-    set below [dict get {via1 metal1 via2 metal2 via3 metal3} $cut]
-    set above [dict get {via1 metal2 via2 metal3 via3 metal4} $cut]
-    foreach layer [list $below $above] {
+    foreach layer [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $cut] {
         set half [expr {$layer eq "metal1" ? 0.105 : 0.1}]
         set long [expr {$layer eq "metal1" ? 0.15 : 0.145}]
-        if {$vertical} {
-            rect $layer [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
-        } else {
-            rect $layer [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
-        }
+        lassign [expr {$vertical ? [list $half $long] : [list $long $half]}] dx dy
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     }
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    square $cut $x $y 0.1
 }
 
 # stacked cuts; the metals between them take their least area
 proc stack {from to x y} {
     set cuts {via1 via2 via3}
-    set used [lrange $cuts [lsearch $cuts $from] [lsearch $cuts $to]]
-    foreach cut $used {
+    foreach cut [lrange $cuts [lsearch $cuts $from] [lsearch $cuts $to]] {
         via $cut $x $y
-    }
-    foreach cut [lrange $used 1 end] {
-        set layer [dict get {via2 metal2 via3 metal3} $cut]
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {$cut ne $from} {
+            square [dict get {via2 metal2 via3 metal3} $cut] $x $y
+        }
     }
 }
 
-# substrate and well ties
+# a metal2 island carrying a net from metal1 to its metal3 line
+proc island {x y} {
+    stack via1 via2 $x $y
+    square metal2 $x $y
+}
+
 proc tie {kind x y} {
-    lassign [dict get {n {nsd nsc} p {psd psc}} $kind] diffusion contact
-    rect $diffusion [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect $contact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    square [dict get {n nsd p psd} $kind] $x $y 0.25
+    square [dict get {n nsc p psc} $kind] $x $y 0.08
+    square metal1 $x $y 0.16
 }
 
 proc pin {name layer x y} {
-    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    square $layer $x $y 0.1
     label $name c $layer
     port make
 }
 
-# sensing row, left to right: ties, a dummy, the eight inverters and the four
-# replica units in common centroid, ties between the halves, a dummy, ties
+# Sensing row, left to right: ties, a dummy, the eight inverters and the
+# four replica units in common centroid, ties between the halves, a dummy,
+# ties. A replica unit draws its devices where the inverter draws the same
+# devices and adds the pull-ups of its feet under the footers.
 set row {ties dummy 0 1 r1 2 3 r2 ties r3 4 5 r4 6 7 dummy ties}
 set sense {p2 xp2 p3 xp3 p6 xp6 n4f xn4f n4l xn4l n5f xn5f n5l xn5l}
 set replica {p2 xp2r p3 xp3r n4f xn4fr n4l xn4lr n5f xn5fr n5l xn5lr puf xp_puf pul xp_pul}
@@ -285,17 +264,16 @@ proc member {column role} {
     return xsense$column/[dict get $::sense $role]
 }
 
-# each role takes the larger of its inverter and replica shapes
+# each role takes the wider of its inverter and replica shapes
 foreach role [dict keys $forms] {
-    set wide {}
-    foreach column {0 r1} {
-        if {$role in {p6 puf pul} && $column ne [expr {$role eq "p6" ? 0 : "r1"}]} continue
-        set candidate [shape_of [member $column $role] [dict get $forms $role]]
-        if {$wide eq "" || [width_of $candidate] > [width_of $wide]} {
-            set wide $candidate
+    set unit($role) {}
+    foreach column {0 r1} roles [list $sense $replica] {
+        if {![dict exists $roles $role]} continue
+        set candidate [shape [member $column $role] [dict get $forms $role]]
+        if {$unit($role) eq "" || [width_of $candidate] > [width_of $unit($role)]} {
+            set unit($role) $candidate
         }
     }
-    set unit($role) $wide
 }
 proc half {role} { expr {[width_of $::unit($role)] / 2} }
 proc rel {role key {index 0}} { lindex [dict get $::unit($role) $key] $index }
@@ -306,10 +284,8 @@ set at(p2) $at(n4f)
 set at(n4l) [expr {$at(n4f) + [half n4f] + 0.4 + [half n4l]}]
 set at(p3) [expr {$at(p2) + [half p2] + [half p3] - 0.32}]
 set at(p6) [expr {$at(p3) + [half p3] + [half p6] - 0.32}]
-set foot(f) [expr {$at(n4f) + [rel n4f S]}]
-set foot(l) [expr {$at(n4l) + [rel n4l S]}]
-set at(n5f) [expr {$foot(f) + 0.45 - [rel n5f D]}]
-set at(n5l) [expr {$foot(l) + 0.45 - [rel n5l D]}]
+set at(n5f) [expr {$at(n4f) + [rel n4f S] + 0.45 - [rel n5f D]}]
+set at(n5l) [expr {$at(n4l) + [rel n4l S] + 0.45 - [rel n5l D]}]
 set at(puf) $at(n5f)
 set at(pul) $at(n5l)
 set drain_x [expr {$at(p6) + [rel p6 D]}]
@@ -320,30 +296,26 @@ set pitch [expr {0.35 + max($at(p6) + [half p6] - 0.31, $at(n4l) + [half n4l], $
 
 # Heights. The pbias stripe has seven metal3 lines at a 0.5 um pitch:
 # vcc, tapl, vcc, tapf, vcc, pbias, vcc from the bottom, between a metal2
-# and a metal4 sheet of vcc.
+# and a metal4 sheet of vcc. The pull-ups stand above it, N4 under it.
 set line(tapl) 0.5
 set line(tapf) 1.5
 set line(pbias) 2.5
-set sheet {-0.25 3.25}
+lassign {-0.25 3.25} sheet_bottom sheet_top
 
 proc centre {role} {
-    lassign [dict get $::unit($role) active] low high
-    expr {($low + $high) / 2}
+    expr {([rel $role active 0] + [rel $role active 1]) / 2}
 }
 set y_p 0
 foreach role {p2 p3} {
-    set y_p [expr {max($y_p, 3.6 + [centre $role] - [rel $role box 1])}]
-}
-foreach role {p2 p3 p6} {
-    set base($role) [expr {$y_p - [centre $role]}]
+    set y_p [expr {max($y_p, $sheet_top + 0.35 + [centre $role] - [rel $role box 1])}]
 }
 set y(bn) 0
 foreach role {p2 p3 p6} {
+    set base($role) [expr {$y_p - [centre $role]}]
     set y(bn) [expr {max($y(bn), $base($role) + [rel $role box 3] + 0.35)}]
 }
 set y(rep) [expr {$y(bn) + 1.6}]
-
-set base(n4f) [expr {-0.55 - [rel n4f box 3]}]
+set base(n4f) [expr {$sheet_bottom - 0.3 - [rel n4f box 3]}]
 set y(so) [expr {$base(n4f) + [rel n4f active 1] - 0.22}]
 set base(n4l) [expr {$y(so) - [rel n4l D 1]}]
 set y(vss) [expr {$base(n4l) + [rel n4l box 1] - 0.5}]
@@ -358,104 +330,84 @@ foreach role {puf pul} {
 set y(pu) [expr {min($base(puf) + [rel puf active 0], $base(pul) + [rel pul active 0]) - 0.45}]
 set y(vccb) [expr {$y(pu) - 0.6}]
 
-# one unit of the row; returns what its neighbours need
 proc place_unit {column x} {
-    global at base y line forms
+    global at base y line
     set kind [expr {[string match r* $column] ? "replica" : "sense"}]
-    set roles [dict keys [expr {$kind eq "replica" ? $::replica : $::sense}]]
-    foreach role $roles {
-        set t($role) [put [member $column $role] [dict get $forms $role] [expr {$x + $at($role)}] $base($role)]
+    foreach role [dict keys [set ::$kind]] {
+        set t($role) [put [member $column $role] [dict get $::forms $role] [expr {$x + $at($role)}] $base($role)]
+        foreach key {D S G} {
+            lassign [dict get $t($role) $key] $role.$key.x $role.$key.y
+        }
     }
     set cf [expr {$x + $at(n4f)}]
-    set c3 [expr {$x + $at(p3)}]
     set drain [expr {$x + $::drain_x}]
-    lassign [dict get $t(p2) D] - y_p
 
     # mid, and the drain line: so of an inverter, pbias of a replica unit
-    set y_p [expr {$y_p - 0.05}]
-    wire metal1 [lindex [dict get $t(p2) D] 0] $y_p [lindex [dict get $t(p3) S] 0] $y_p
-    wire metal1 [lindex [dict get $t(p3) D] 0] $y_p $drain $y_p
-    wire metal1 $drain $y_p $drain $y(so)
-    wire metal1 $drain $y(so) [lindex [dict get $t(n4f) D] 0] $y(so)
+    set y_strap [expr {${p2.D.y} - 0.05}]
+    wire metal1 ${p2.D.x} $y_strap ${p3.S.x} $y_strap
+    wire metal1 ${p3.D.x} $y_strap $drain $y_strap $drain $y(so) ${n4f.D.x} $y(so)
 
     # p3's gate to the pbias line
-    lassign [dict get $t(p3) G] gx gy
-    wire metal2 $gx $gy $gx $line(pbias)
-    via via2 $gx $line(pbias)
+    wire metal2 ${p3.G.x} ${p3.G.y} ${p3.G.x} $line(pbias)
+    via via2 ${p3.G.x} $line(pbias)
 
-    # the gate line: sn, or tapf and tapl in a replica unit
-    lassign [dict get $t(n4f) G] - y_gate
-    wire metal1 $cf [lindex [dict get $t(p2) G] 1] $cf $y_gate
-    lassign [dict get $t(n4l) G] bar_x bar_y
+    # the gate line: sn, or tapf and tapl of a replica unit
+    wire metal1 $cf ${p2.G.y} $cf ${n4f.G.y}
     if {$kind eq "sense"} {
-        via via1 $cf $y_gate
-        set top $y_gate
+        via via1 $cf ${n4f.G.y}
+        set top ${n4f.G.y}
     } else {
-        stack via1 via2 $cf $line(tapf)
-        rect metal2 [expr {$cf - 0.2}] [expr {$line(tapf) - 0.2}] [expr {$cf + 0.2}] [expr {$line(tapf) + 0.2}]
-        stack via1 via2 $drain $line(pbias)
-        rect metal2 [expr {$drain - 0.2}] [expr {$line(pbias) - 0.2}] [expr {$drain + 0.2}] [expr {$line(pbias) + 0.2}]
+        island $cf $line(tapf)
+        island $drain $line(pbias)
         via via2 $cf $line(tapl)
         set top $line(tapl)
     }
-    wire metal2 $cf $top $cf $bar_y
-    wire metal2 $cf $bar_y $bar_x $bar_y
-    via via1 $bar_x $bar_y 0
+    set bar [dict get $t(n4l) G]
+    wire metal2 $cf $top $cf [lindex $bar 1] {*}$bar
+    via via1 {*}$bar 0
 
-    # supplies of the pull-ups, rep for a replica unit
-    lassign [dict get $t(p2) S] sx sy
-    via via1 $sx $sy
+    # the pull-ups' supplies, rep for a replica unit, and bn
+    via via1 ${p2.S.x} ${p2.S.y}
     if {$kind eq "sense"} {
-        wire metal2 $sx $sy $sx [lindex $::sheet 1]
-        lassign [dict get $t(p6) S] sx sy
-        wire metal1 $sx [expr {$sy - 0.08}] $sx [expr {$sy - 0.4}] 0.26
-        via via1 $sx [expr {$sy - 0.4}]
-        wire metal2 $sx [expr {$sy - 0.4}] $sx [lindex $::sheet 1]
-        lassign [dict get $t(p6) G] gx gy
-        wire metal2 $gx $gy $gx $y(bn)
-        via via2 $gx $y(bn)
+        wire metal2 ${p2.S.x} ${p2.S.y} ${p2.S.x} $::sheet_top
+        wire metal1 ${p6.S.x} [expr {${p6.S.y} - 0.08}] ${p6.S.x} [expr {${p6.S.y} - 0.4}] 0.26
+        via via1 ${p6.S.x} [expr {${p6.S.y} - 0.4}]
+        wire metal2 ${p6.S.x} [expr {${p6.S.y} - 0.4}] ${p6.S.x} $::sheet_top
+        wire metal2 ${p6.G.x} ${p6.G.y} ${p6.G.x} $y(bn)
+        via via2 ${p6.G.x} $y(bn)
     } else {
-        wire metal2 $sx $sy $sx $y(rep)
-        via via2 $sx $y(rep) 0
+        wire metal2 ${p2.S.x} ${p2.S.y} ${p2.S.x} $y(rep)
+        via via2 ${p2.S.x} $y(rep) 0
     }
 
     # feet, footers and the feet's pull-ups
-    foreach branch {f l} {
-        lassign [dict get $t(n4$branch) S] fx fy
-        set last n5$branch
-        if {$kind eq "replica"} {
-            set last pu$branch
-        }
-        wire metal1 $fx $fy $fx [lindex [dict get $t($last) D] 1]
+    foreach branch {f l} bus {fenf fenl} {
+        set last [expr {$kind eq "replica" ? "pu$branch" : "n5$branch"}]
+        wire metal1 [set n4$branch.S.x] [set n4$branch.S.y] [set n4$branch.S.x] [set $last.D.y]
         foreach role [list n5$branch pu$branch] {
             if {![info exists t($role)]} continue
-            lassign [dict get $t($role) D] dx jog_y
-            wire metal1 $fx $jog_y $dx $jog_y
-            lassign [dict get $t($role) G] gx gy
-            wire metal2 $gx $gy $gx $y([dict get {f fenf l fenl} $branch])
-            via via2 $gx $y([dict get {f fenf l fenl} $branch]) 0
-            lassign [dict get $t($role) S] sx sy
+            wire metal1 [set n4$branch.S.x] [set $role.D.y] [set $role.D.x] [set $role.D.y]
+            wire metal2 [set $role.G.x] [set $role.G.y] [set $role.G.x] $y($bus)
+            via via2 [set $role.G.x] $y($bus) 0
+            set rail [expr {$role eq "n5$branch" ? $y(vss) : $y(pu)}]
+            wire metal1 [set $role.S.x] [set $role.S.y] [set $role.S.x] $rail
             if {$role eq "n5$branch"} {
-                wire metal1 $sx $sy $sx $y(vss)
-                via via1 $sx $y(vss)
-            } else {
-                wire metal1 $sx $sy $sx $y(pu)
+                via via1 [set $role.S.x] $rail
             }
         }
     }
-
-    return [array get t]
 }
 
 # holes in the metal2 sheet around a unit's own metal2
 proc unit_holes {column x} {
+    global line sheet_bottom sheet_top
     set c3 [expr {$x + $::at(p3)}]
-    set holes [list [list [expr {$c3 - 0.34}] [expr {$::line(pbias) - 0.385}] [expr {$c3 + 0.34}] [lindex $::sheet 1]]]
+    set cf [expr {$x + $::at(n4f)}]
+    set drain [expr {$x + $::drain_x}]
+    set holes [list [list [expr {$c3 - 0.34}] [expr {$line(pbias) - 0.385}] [expr {$c3 + 0.34}] $sheet_top]]
     if {[string match r* $column]} {
-        set cf [expr {$x + $::at(n4f)}]
-        set drain [expr {$x + $::drain_x}]
-        lappend holes [list [expr {$cf - 0.44}] [lindex $::sheet 0] [expr {$cf + 0.44}] [expr {$::line(tapf) + 0.44}]]
-        lappend holes [list [expr {$drain - 0.44}] [expr {$::line(pbias) - 0.44}] [expr {$drain + 0.44}] [expr {$::line(pbias) + 0.44}]]
+        lappend holes [list [expr {$cf - 0.44}] $sheet_bottom [expr {$cf + 0.44}] [expr {$line(tapf) + 0.44}]] \
+            [list [expr {$drain - 0.44}] [expr {$line(pbias) - 0.44}] [expr {$drain + 0.44}] [expr {$line(pbias) + 0.44}]]
     }
     return $holes
 }
@@ -463,73 +415,67 @@ proc unit_holes {column x} {
 # A dummy holds P3 on vcc and N4f and N4l on vss, which LVS drops.
 proc place_dummy {name x} {
     global at base y
-    set p3 [put_shape ${name}_p3 $::unit(p3) [expr {$x + $at(p3)}] $base(p3)]
-    foreach key {S D} {
-        via via1 {*}[dict get $p3 $key]
+    set p3 [put xsense0/xp3 [dict get $::forms p3] [expr {$x + $at(p3)}] $base(p3) ${name}_p3]
+    set n4f [put xsense0/xn4f [dict get $::forms n4f] [expr {$x + $at(n4f)}] $base(n4f) ${name}_n4f]
+    set n4l [put xsense0/xn4l turned [expr {$x + $at(n4l)}] $base(n4l) ${name}_n4l]
+    foreach device {p3 n4f n4l} {
+        foreach key {D S G} {
+            lassign [dict get [set $device] $key] $device.$key.x $device.$key.y
+        }
     }
-    lassign [dict get $p3 S] sx sy
-    lassign [dict get $p3 D] dx
-    rect metal2 [expr {min($sx, $dx) - 0.1}] [lindex $::sheet 1] [expr {max($sx, $dx) + 0.1}] [expr {$sy + 0.145}]
-    set n4f [put_shape ${name}_n4f $::unit(n4f) [expr {$x + $at(n4f)}] $base(n4f)]
-    set n4l [put_shape ${name}_n4l $::unit(n4l) [expr {$x + $at(n4l)}] $base(n4l)]
-    lassign [dict get $n4f active] low high
+    via via1 ${p3.S.x} ${p3.S.y}
+    via via1 ${p3.D.x} ${p3.D.y}
+    rect metal2 [expr {min(${p3.S.x}, ${p3.D.x}) - 0.1}] $::sheet_top [expr {max(${p3.S.x}, ${p3.D.x}) + 0.1}] [expr {${p3.S.y} + 0.145}]
     set spine [expr {$x + 0.1}]
-    set bar [expr {$low - 0.3}]
-    lassign [dict get $n4f G] gx gy
-    lassign [dict get $n4f D] dx
-    rect metal1 [expr {$gx - 0.1}] [expr {$high - 0.3}] [expr {$dx + 0.1}] [expr {$gy + 0.1}]
-    foreach key {S D} {
-        lassign [dict get $n4f $key] px py
-        wire metal1 $px $py $px $bar
-    }
-    wire metal1 $spine $bar $dx $bar
-    wire metal1 [lindex [dict get $n4l D] 0] $y(so) $dx $y(so)
-    lassign [dict get $n4l G] bx by
-    wire metal1 $spine $by $bx $by
-    lassign [dict get $n4l S] sx sy
-    wire metal1 $sx $sy $sx $y(vss)
-    via via1 $sx $y(vss)
-    wire metal1 $spine $bar $spine $y(vss)
+    set bar [expr {[lindex [dict get $n4f active] 0] - 0.3}]
+    rect metal1 [expr {${n4f.G.x} - 0.1}] [expr {[lindex [dict get $n4f active] 1] - 0.3}] [expr {${n4f.D.x} + 0.1}] [expr {${n4f.G.y} + 0.1}]
+    wire metal1 ${n4f.S.x} ${n4f.S.y} ${n4f.S.x} $bar
+    wire metal1 ${n4f.D.x} ${n4f.D.y} ${n4f.D.x} $bar $spine $bar $spine $y(vss)
+    wire metal1 ${n4l.D.x} $y(so) ${n4f.D.x} $y(so)
+    wire metal1 $spine ${n4l.G.y} ${n4l.G.x} ${n4l.G.y}
+    wire metal1 ${n4l.S.x} ${n4l.S.y} ${n4l.S.x} $y(vss)
+    via via1 ${n4l.S.x} $y(vss)
     via via1 $spine $y(vss)
 }
 
 # well and substrate ties of every band, with their supplies
 set ties_width 1.2
 proc place_ties {x} {
-    global y
+    global y base
     set x [expr {$x + $::ties_width / 2}]
     tie n $x $::y_p
     via via1 $x $::y_p
-    wire metal2 $x $::y_p $x [lindex $::sheet 1]
-    tie p $x $::base(n4l)
+    wire metal2 $x $::y_p $x $::sheet_top
+    tie p $x $base(n4l)
     tie p $x [expr {$y(vss) - 0.9}]
-    wire metal1 $x $::base(n4l) $x [expr {$y(vss) - 0.9}]
+    wire metal1 $x $base(n4l) $x [expr {$y(vss) - 0.9}]
     via via1 $x $y(vss)
     tie n $x $y(vccb)
 }
 
 # Left end: the divider's foot switch, then the three resistors hanging from
-# just under the stripe. tapl joins the tops of r_top and r_mid, tapf their
+# just under the stripe. tapl joins the heads of r_top and r_mid, tapf their
 # feet of r_mid and r_bot and rises to its line between r_mid and r_top.
-set divider_top -0.55
-set left(n_div) [shape_of xtref/xn_div {up h}]
-set x_div [expr {0.6 + [width_of $left(n_div)] / 2}]
-set div [put xtref/xn_div {up h} $x_div [expr {$divider_top - [lindex [dict get $left(n_div) box] 3]}]]
-set x [expr {$x_div + [width_of $left(n_div)] / 2 + 0.6}]
+set divider_top [expr {$sheet_bottom - 0.3}]
+set x [expr {0.6 + [width_of [shape xtref/xn_div {up h}]] / 2}]
+set div [put xtref/xn_div {up h} $x [expr {$divider_top - [lindex [dict get [shape xtref/xn_div {up h}] box] 3]}]]
+set x_div $x
+set x [expr {$x + [width_of [shape xtref/xn_div {up h}]] / 2 + 0.6}]
 foreach name {r_bot r_mid r_top} {
-    set shape [shape_of xtref/x$name {}]
-    set x [expr {$x + [width_of $shape] / 2}]
-    set r($name) [put xtref/x$name {} $x [expr {$divider_top - [lindex [dict get $shape box] 3]}]]
-    set x [expr {$x + [width_of $shape] / 2 + ($name eq "r_mid" ? 1.4 : 1.0)}]
+    set outline [dict get [shape xtref/x$name {}] box]
+    set x [expr {$x + [lindex $outline 2]}]
+    set r($name) [put xtref/x$name {} $x [expr {$divider_top - [lindex $outline 3]}]]
+    foreach key {R1 R2} {
+        lassign [dict get $r($name) $key] $name.$key.x $name.$key.y
+    }
+    set x [expr {$x + [lindex $outline 2] + ($name eq "r_mid" ? 1.4 : 1.0)}]
 }
 set x_tapf [expr {[lindex [dict get $r(r_mid) box] 2] + 0.7}]
-set x_tapl [lindex [dict get $r(r_top) R1] 0]
-set x_rd [lindex [dict get $div G] 0]
+set x_tapl ${r_top.R1.x}
+lassign [dict get $div G] x_rd
+set holes [list [list [expr {$x_tapl - 0.34}] $sheet_bottom [expr {$x_tapl + 0.34}] [expr {$line(tapl) + 0.385}]] \
+    [list [expr {$x_tapf - 0.34}] $sheet_bottom [expr {$x_tapf + 0.34}] [expr {$line(tapf) + 0.385}]]]
 
-# the row itself
-set holes [list \
-    [list [expr {$x_tapl - 0.34}] [lindex $sheet 0] [expr {$x_tapl + 0.34}] [expr {$line(tapl) + 0.385}]] \
-    [list [expr {$x_tapf - 0.34}] [lindex $sheet 0] [expr {$x_tapf + 0.34}] [expr {$line(tapf) + 0.385}]]]
 set columns {}
 foreach column $row {
     lappend columns $column $x
@@ -538,93 +484,87 @@ foreach column $row {
     }
     set x [expr {$x + ($column eq "ties" ? $ties_width : $pitch)}]
 }
+proc column_x {name} {
+    lindex $::columns [expr {[lsearch $::columns $name] + 1}]
+}
 
 # Right end: the replica's head, the pbias preset and the feet's pull-up
 # supply, all switched by rdb from the right.
-set end(head) [shape_of xtref/xp_head {down bare}]
-set end(preset) [shape_of xtref/xn_pre {down bare}]
-set end(pu) [shape_of xtref/xp_pu {up bare}]
-set x_end [expr {$x + 0.4 + [width_of $end(head)] / 2 - 0.31}]
-set head [put xtref/xp_head {down bare} $x_end [expr {3.6 - [lindex [dict get $end(head) box] 1]}]]
-set preset [put xtref/xn_pre {down bare} $x_end [expr {-0.55 - [lindex [dict get $end(preset) box] 3]}]]
+set x_end [expr {$x + 0.09 + [width_of [shape xtref/xp_head {down bare}]] / 2}]
+set head [put xtref/xp_head {down bare} $x_end [expr {$sheet_top + 0.35 - [lindex [dict get [shape xtref/xp_head {down bare}] box] 1]}]]
+set preset [put xtref/xn_pre {down bare} $x_end [expr {$sheet_bottom - 0.3 - [lindex [dict get [shape xtref/xn_pre {down bare}] box] 3]}]]
 set supply [put xtref/xp_pu {up bare} $x_end $base(puf)]
-lassign [dict get $preset D] x_preset
-lappend holes [list [expr {$x_preset - 0.44}] [expr {$line(pbias) - 0.44}] [expr {$x_preset + 0.44}] [expr {$line(pbias) + 0.44}]]
-set x_stripe_end [expr {$x_end + [width_of $end(head)] / 2}]
-set x_rdb [expr {$x_stripe_end + 0.6}]
+foreach device {head preset supply} {
+    foreach key {D S G} {
+        lassign [dict get [set $device] $key] $device.$key.x $device.$key.y
+    }
+}
+lappend holes [list [expr {${preset.D.x} - 0.44}] [expr {$line(pbias) - 0.44}] [expr {${preset.D.x} + 0.44}] [expr {$line(pbias) + 0.44}]]
 set x_stripe_start [expr {$x_tapf - 0.9}]
+set x_stripe_end [expr {$x_end + [width_of [shape xtref/xp_head {down bare}]] / 2}]
+set x_rdb [expr {$x_stripe_end + 0.6}]
+set x_fenl [expr {$x_rdb + 1.2}]
+set x_fenf [expr {$x_fenl + 1.2}]
+set x_vss [expr {$x_fenf + 1.2}]
+set x_vcc [expr {$x_vss + 1.2}]
 
-# the stripe
+# The stripe: pbias from the first inverter to the preset, the taps from
+# the divider to the last replica unit, each between vcc lines and closed by
+# vcc at its ends, and the sheets tied to the vcc lines at every column.
 foreach layer {metal2 metal4} {
-    rect $layer $x_stripe_start [lindex $sheet 0] $x_stripe_end [lindex $sheet 1]
+    rect $layer $x_stripe_start $sheet_bottom $x_stripe_end $sheet_top
 }
 foreach hole $holes {
-    clear metal2 {*}$hole
+    rect metal2 {*}$hole erase
 }
 foreach level {0 1 2 3} {
     wire metal3 $x_stripe_start $level $x_stripe_end $level
 }
-set last_replica [expr {[lindex $columns [expr {[lsearch $columns r4] + 1}]] + $at(n4f)}]
-set first_sense [expr {[lindex $columns [expr {[lsearch $columns 0] + 1}]] + $at(p3)}]
-foreach {net from to} [list tapl [expr {$x_tapl - 0.3}] [expr {$last_replica + 0.3}] \
-                           tapf [expr {$x_tapf - 0.3}] [expr {$last_replica + 0.3}] \
-                           pbias [expr {$first_sense - 0.3}] [expr {$x_preset + 0.3}]] {
+set last_replica [expr {[column_x r4] + $at(n4f) + 0.3}]
+foreach {net from to} [list tapl [expr {$x_tapl - 0.3}] $last_replica tapf [expr {$x_tapf - 0.3}] $last_replica \
+                           pbias [expr {[column_x 0] + $at(p3) - 0.3}] [expr {${preset.D.x} + 0.3}]] {
     wire metal3 $from $line($net) $to $line($net)
     foreach cap [list [expr {$from - 0.5}] [expr {$to + 0.5}]] {
         rect metal3 [expr {$cap - 0.1}] [expr {$line($net) - 0.5}] [expr {$cap + 0.1}] [expr {$line($net) + 0.5}]
     }
 }
-set joins [list [expr {$x_stripe_start + 0.2}] [expr {$x_stripe_end - 0.2}]]
-foreach {column x} $columns {
-    lappend joins [expr {$x + 0.1}]
-}
-foreach x $joins {
+foreach x [concat [expr {$x_stripe_start + 0.2}] [expr {$x_stripe_end - 0.2}] [lmap {column x} $columns {expr {$x + 0.1}}]] {
     foreach level {0 1 2 3} {
         via via2 $x $level 0
         via via3 $x $level 0
     }
 }
 
-# left end wiring
-lassign [dict get $r(r_top) R1] - level
-wire metal1 [lindex [dict get $r(r_mid) R1] 0] $level $x_tapl $level
-via via1 $x_tapl $level
-wire metal2 $x_tapl $level $x_tapl $line(tapl)
+# the divider's wiring
+wire metal1 ${r_mid.R1.x} ${r_top.R1.y} $x_tapl ${r_top.R1.y}
+via via1 $x_tapl ${r_top.R1.y}
+wire metal2 $x_tapl ${r_top.R1.y} $x_tapl $line(tapl)
 via via2 $x_tapl $line(tapl)
-lassign [dict get $r(r_mid) R2] mx my
-lassign [dict get $r(r_bot) R2] bx by
-set level [expr {min($my, $by) - 0.4}]
-wire metal1 $bx $by $bx $level
-wire metal1 $mx $my $mx $level
-wire metal1 $bx $level $x_tapf $level
+set level [expr {min(${r_mid.R2.y}, ${r_bot.R2.y}) - 0.4}]
+wire metal1 ${r_mid.R2.x} ${r_mid.R2.y} ${r_mid.R2.x} $level
+wire metal1 ${r_bot.R2.x} ${r_bot.R2.y} ${r_bot.R2.x} $level $x_tapf $level
 via via1 $x_tapf $level
 wire metal2 $x_tapf $level $x_tapf $line(tapf)
 via via2 $x_tapf $line(tapf)
-lassign [dict get $r(r_bot) R1] fx fy
-lassign [dict get $div D] dx
-wire metal1 $fx $fy $fx -1.2
-wire metal1 $fx -1.2 $dx -1.2
-lassign [dict get $div S] sx
-via via1 $sx $y(vss)
-lassign [dict get $r(r_top) R2] vx vy
-rect metal1 [expr {$vx - 0.3}] [expr {$vy - 0.15}] [expr {$vx + 0.3}] [expr {$vy + 0.15}]
-pin vcg metal1 $vx $vy
+wire metal1 ${r_bot.R1.x} ${r_bot.R1.y} ${r_bot.R1.x} -1.2 [lindex [dict get $div D] 0] -1.2
+via via1 [lindex [dict get $div S] 0] $y(vss)
+rect metal1 [expr {${r_top.R2.x} - 0.3}] [expr {${r_top.R2.y} - 0.15}] [expr {${r_top.R2.x} + 0.3}] [expr {${r_top.R2.y} + 0.15}]
+pin vcg metal1 ${r_top.R2.x} ${r_top.R2.y}
 
 # Shields between neighbouring units: vcc on metal1 down to the stripe,
 # vss on metal1 and metal2 from under the stripe to the vss rail.
-foreach {column x} [concat $columns [list end [expr {$x_end - 0.4 - [width_of $end(head)] / 2 + 0.31}]]] {
+foreach {column x} [concat $columns end [expr {$x_end - 0.09 - [width_of [shape xtref/xp_head {down bare}]] / 2}]] {
     set x [expr {$x + 0.05}]
-    wire metal1 $x [expr {$y(bn) - 0.3}] $x [lindex $sheet 0]
-    via via1 $x [expr {[lindex $sheet 0] + 0.3}]
+    wire metal1 $x [expr {$y(bn) - 0.3}] $x $sheet_bottom
+    via via1 $x [expr {$sheet_bottom + 0.3}]
     foreach layer {metal1 metal2} {
-        wire $layer $x [expr {[lindex $sheet 0] - 0.45}] $x $y(vss)
+        wire $layer $x [expr {$sheet_bottom - 0.45}] $x $y(vss)
     }
     via via1 $x $y(vss)
 }
 
-# the units
 foreach {column x} $columns {
-    switch -glob $column {
+    switch $column {
         ties {place_ties $x}
         dummy {place_dummy dummy[expr {$x > $x_end / 2}] $x}
         default {place_unit $column $x}
@@ -632,132 +572,100 @@ foreach {column x} $columns {
 }
 
 # right end wiring
-lassign [dict get $head D] hx hy
-wire metal1 $hx $hy $hx $y(rep) 0.26
-stack via1 via2 $hx $y(rep)
-lassign [dict get $head S] sx sy
-via via1 $sx $sy
-wire metal2 $sx $sy $sx [lindex $sheet 1]
-lassign [dict get $preset D] px py
-wire metal1 $px $py $px $line(pbias)
-stack via1 via2 $px $line(pbias)
-rect metal2 [expr {$px - 0.2}] [expr {$line(pbias) - 0.2}] [expr {$px + 0.2}] [expr {$line(pbias) + 0.2}]
-lassign [dict get $preset S] sx sy
-wire metal1 $sx $sy [expr {$sx + 0.45}] $sy 0.21
-via via1 [expr {$sx + 0.45}] $sy 0
-wire metal2 [expr {$sx + 0.45}] $sy [expr {$sx + 0.45}] $y(vss)
-lassign [dict get $supply D] dx dy
-wire metal1 $dx $dy $dx $y(pu)
-lassign [dict get $supply S] sx sy
-wire metal1 $sx $sy [expr {$sx + 0.45}] $sy 0.21
-via via1 [expr {$sx + 0.45}] $sy 0
-wire metal2 [expr {$sx + 0.45}] $sy [expr {$sx + 0.45}] $y(vccb)
-via via1 [expr {$sx + 0.45}] $y(vccb)
-foreach device [list $head $preset $supply] {
-    lassign [dict get $device G] gx gy
-    wire metal1 $gx $gy $x_rdb $gy
-    stack via1 via3 $x_rdb $gy
-    lappend rdb_taps $gy
+wire metal1 ${head.D.x} ${head.D.y} ${head.D.x} $y(rep) 0.26
+stack via1 via2 ${head.D.x} $y(rep)
+via via1 ${head.S.x} ${head.S.y}
+wire metal2 ${head.S.x} ${head.S.y} ${head.S.x} $sheet_top
+wire metal1 ${preset.D.x} ${preset.D.y} ${preset.D.x} $line(pbias)
+island ${preset.D.x} $line(pbias)
+foreach device {preset supply} rail [list $y(vss) $y(vccb)] {
+    set jog [expr {[set $device.S.x] + 0.45}]
+    wire metal1 [set $device.S.x] [set $device.S.y] $jog [set $device.S.y] 0.21
+    via via1 $jog [set $device.S.y] 0
+    wire metal2 $jog [set $device.S.y] $jog $rail
+}
+via via1 [expr {${supply.S.x} + 0.45}] $y(vccb)
+wire metal1 ${supply.D.x} ${supply.D.y} ${supply.D.x} $y(pu)
+foreach device {head preset supply} {
+    wire metal1 [set $device.G.x] [set $device.G.y] $x_rdb [set $device.G.y]
+    stack via1 via3 $x_rdb [set $device.G.y]
 }
 
-# rails and buses along the row
-set x_row_start [lindex $columns 1]
-set x_fenl [expr {$x_rdb + 1.2}]
-set x_fenf [expr {$x_fenl + 1.2}]
-set x_vss [expr {$x_fenf + 1.2}]
-set x_vcc [expr {$x_vss + 1.2}]
+# rails, buses and wells along the row
+set x_row_start [column_x ties]
 rect metal2 [expr {$x_div - 0.6}] [expr {$y(vss) - 0.2}] $x_vss [expr {$y(vss) + 0.2}]
-proc column_x {name} {
-    lindex $::columns [expr {[lsearch $::columns $name] + 1}]
-}
 wire metal3 [expr {[column_x 0] + $at(n5f)}] $y(fenf) $x_fenf $y(fenf)
 wire metal3 [expr {[column_x 0] + $at(n5f)}] $y(fenl) $x_fenl $y(fenl)
 wire metal1 $x_row_start $y(pu) $x_stripe_end $y(pu) 0.3
 wire metal1 $x_row_start $y(vccb) $x_vcc $y(vccb) 0.4
 wire metal3 [expr {[column_x 0] + $at(p6)}] $y(bn) [expr {[column_x 7] + $at(p6)}] $y(bn)
-wire metal3 [expr {[column_x r1] + $at(p2) - 0.4}] $y(rep) $hx $y(rep)
+wire metal3 [expr {[column_x r1] + $at(p2) - 0.4}] $y(rep) ${head.D.x} $y(rep)
 foreach {x level} [list $x_fenf $y(fenf) $x_fenl $y(fenl) $x_vss $y(vss)] {
     via via3 $x $level 0
 }
 stack via1 via3 $x_vcc $y(vccb)
 stack via2 via3 $x_vss $y(vss)
-
-# wells of the sensing row and of the feet's pull-ups
-rect nwell $x_row_start [expr {3.6 - 0.3}] $x_stripe_end [expr {$y(bn) + 0.3}]
+rect nwell $x_row_start [expr {$sheet_top + 0.05}] $x_stripe_end [expr {$y(bn) + 0.3}]
 rect nwell $x_row_start [expr {$y(vccb) - 0.5}] $x_stripe_end [expr {$y(fenl) - 0.1}]
 
 # A logic row: each column is a device of the lower band, gate up, under
 # one of the upper band, gate down, and every gate and output meets the
-# channel between them. An output steps 0.45 um out of its device before it
-# takes its via, clear of the gate's contact. Tracks are listed from the
-# bottom, several nets to a track where their spans do not meet. A net of
-# one column needs no track.
-proc logic_row {columns tracks straps x0 y0 supplies {reach {}} {lower_ties 1}} {
-    lassign $supplies lower_supply upper_supply
+# channel between them. An output steps out of its device before it takes
+# its via, clear of the gate's contact. Tracks are listed from the bottom,
+# several nets to a track where their spans do not meet; a net of one
+# column needs none. A stack node is strapped outside the row.
+proc logic_row {columns tracks x0 y0 supplies {reach {}} {lower_ties 1}} {
     set left $x0
-    set placed {}
-    set lower_width 0
-    set upper_width 0
+    set width {0 0}
     foreach column $columns {
         if {$column eq "ties"} {
-            lappend placed [list ties [expr {$left + 0.4}]]
+            lappend placed [list ties [expr {$left + 0.4}] 0]
             set left [expr {$left + 0.8}]
             continue
         }
         set h 0
-        foreach path $column form {up down} {
+        foreach path $column form {up down} band {0 1} {
             if {$path eq ""} continue
-            set shape [shape_of $path $form]
-            set well [expr {[string match */xp* $path] ? 0.31 : 0}]
-            set h [expr {max($h, [width_of $shape] / 2 - $well)}]
-            set width [expr {max(0.3, [dict get [size $path] w])}]
-            if {$form eq "up"} {
-                set lower_width [expr {max($lower_width, $width)}]
-            } else {
-                set upper_width [expr {max($upper_width, $width)}]
-            }
+            set h [expr {max($h, [width_of [shape $path $form]] / 2 - ([string match */xp* $path] ? 0.31 : 0))}]
+            lset width $band [expr {max([lindex $width $band], 0.3, [dict get [lindex [dict get $::devices $path] 2] w])}]
         }
         set x [expr {$left + 0.6 + $h}]
         lappend placed [list $column $x $h]
         set left [expr {$x + $h + 0.25}]
     }
-    set y_lower_top [expr {$y0 + 0.9 + 0.37 + $lower_width}]
-    set y_track [expr {$y_lower_top + 0.4}]
-    set y_upper_bottom [expr {$y_track + $::track_pitch * max(0, [llength $tracks] - 1) + 0.4}]
-    set y_top [expr {$upper_width ? $y_upper_bottom + 0.37 + $upper_width + 0.9 : $y_upper_bottom}]
+    set y_lower [expr {$y0 + 1.27 + [lindex $width 0]}]
+    set y_upper [expr {$y_lower + 0.8 + $::track_pitch * max(0, [llength $tracks] - 1)}]
+    set y_top [expr {[lindex $width 1] ? $y_upper + 1.27 + [lindex $width 1] : $y_upper}]
 
-    # devices, with supplies to the rails, stack nodes strapped outside the
-    # row and every other terminal a pin
     set pins {}
     set strapped {}
     foreach entry $placed {
         lassign $entry column x h
         if {$column eq "ties"} {
             if {$lower_ties} {
-                tie [expr {$lower_supply eq "vcc" ? "n" : "p"}] $x $y0
+                tie [expr {[lindex $supplies 0] eq "vcc" ? "n" : "p"}] $x $y0
             }
-            if {$upper_width} {
-                tie [expr {$upper_supply eq "vcc" ? "n" : "p"}] $x $y_top
+            if {[lindex $width 1]} {
+                tie [expr {[lindex $supplies 1] eq "vcc" ? "n" : "p"}] $x $y_top
             }
             continue
         }
         foreach path $column form {up down} rail [list $y0 $y_top] supply $supplies strap [list [expr {$y0 + 0.6}] [expr {$y_top - 0.6}]] {
             if {$path eq ""} continue
-            set shape [shape_of $path $form]
-            set y_base [expr {$form eq "up" ? $y_lower_top - [lindex [dict get $shape box] 3] : $y_upper_bottom - [lindex [dict get $shape box] 1]}]
-            set t [put $path $form $x $y_base]
+            set outline [dict get [shape $path $form] box]
+            set t [put $path $form $x [expr {$form eq "up" ? $y_lower - [lindex $outline 3] : $y_upper - [lindex $outline 1]}]]
             lappend pins [list [net_of $path G] {*}[dict get $t G]]
             foreach key {D S} side {-1 1} {
-                set jog [expr {$x + $side * ($h + 0.3)}]
                 set net [net_of $path $key]
                 lassign [dict get $t $key] px py
+                set jog [expr {$x + $side * ($h + 0.3)}]
                 if {$net eq $supply} {
                     wire metal1 $px $py $px $rail
                 } elseif {$net in $supplies} {
                     fail "$path has $net across its band"
-                } elseif {$net in $straps} {
+                } elseif {$net in $::stack_nodes} {
                     wire metal1 $px $py $px $strap
-                    dict lappend strapped $net [list $px $strap]
+                    dict lappend strapped $net $px $strap
                 } else {
                     wire metal1 $px $py $jog $py 0.21
                     via via1 $jog $py 0
@@ -767,26 +675,23 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}} {lower_ties 1}} 
         }
     }
     dict for {net ends} $strapped {
-        if {[llength $ends] != 2} {
+        if {[llength $ends] != 4} {
             fail "stack node $net has [llength $ends] ends"
         }
-        wire metal1 {*}[lindex $ends 0] {*}[lindex $ends 1]
+        wire metal1 {*}$ends
     }
 
     # pins to their tracks on metal2, tracks on metal3
-    set index 0
     set result [dict create y0 $y0 y_top $y_top right $left]
     set track_y {}
+    foreach track $tracks index [lsearch -all $tracks *] {
+        foreach net $track {
+            dict set track_y $net [expr {$y_lower + 0.4 + $::track_pitch * $index}]
+        }
+    }
     set spans {}
     set segments {}
-    foreach track $tracks {
-        foreach net $track {
-            dict set track_y $net [expr {$y_track + $::track_pitch * $index}]
-        }
-        incr index
-    }
-    set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    foreach net $nets {
+    foreach net [lsort -unique [lmap pin $pins {lindex $pin 0}]] {
         set own [lsearch -all -inline -index 0 -exact $pins $net]
         set xs [lsort -real -unique [lmap pin $own {lindex $pin 1}]]
         if {![dict exists $track_y $net]} {
@@ -795,13 +700,10 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}} {lower_ties 1}} 
             }
             set ys [lmap pin $own {lindex $pin 2}]
             set low [tcl::mathfunc::min {*}$ys]
-            set high [tcl::mathfunc::max {*}$ys]
-            if {$high - $low < 0.6} {
-                set high [expr {$low + 0.6}]
-            }
-            wire metal2 [lindex $xs 0] $low [lindex $xs 0] $high
-            lappend segments [list $net [lindex $xs 0] $low $high]
-            dict set result pin $net [list [lindex $xs 0] [expr {($low + $high) / 2}] metal2]
+            set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.6)}]
+            wire metal2 $xs $low $xs $high
+            lappend segments [list $net $xs $low $high]
+            dict set result pin $net [list metal2 $xs [expr {($low + $high) / 2}]]
             continue
         }
         set ty [dict get $track_y $net]
@@ -818,9 +720,8 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}} {lower_ties 1}} 
         set to [tcl::mathfunc::max {*}$xs]
         lappend spans [list $net $ty $from $to]
         wire metal3 $from $ty $to $ty
-        dict set result pin $net [list [expr {($from + $to) / 2}] $ty metal3]
-        dict set result span $net [list $from $to]
-        dict set result track $net $ty
+        dict set result pin $net [list metal3 [expr {($from + $to) / 2}] $ty]
+        dict set result span $net [list $from $to $ty]
     }
 
     # a check of the stated tracks, not a search
@@ -843,21 +744,20 @@ proc logic_row {columns tracks straps x0 y0 supplies {reach {}} {lower_ties 1}} 
         }
     }
 
-    # rails and wells
-    set reach_right [expr {max($left, [dict get $::ends right])}]
-    wire metal1 [dict get $::ends left] $y0 $reach_right $y0 0.4
-    if {$upper_width} {
-        wire metal1 [dict get $::ends left] $y_top $reach_right $y_top 0.4
+    # rails and the pmos well
+    wire metal1 [expr {$::x_rd - 0.6}] $y0 [expr {max($left, $::x_vcc + 0.3)}] $y0 0.4
+    if {[lindex $width 1]} {
+        wire metal1 [expr {$::x_rd - 0.6}] $y_top [expr {max($left, $::x_vcc + 0.3)}] $y_top 0.4
     }
-    if {$lower_supply eq "vcc"} {
-        rect nwell [expr {$x0 - 0.3}] [expr {$y0 - 0.5}] [expr {$left + 0.3}] [expr {$y_lower_top - 0.37 + 0.31}]
+    if {[lindex $supplies 0] eq "vcc"} {
+        rect nwell [expr {$x0 - 0.3}] [expr {$y0 - 0.5}] [expr {$left + 0.3}] [expr {$y_lower - 0.06}]
     }
     return $result
 }
 
 # Charge controller and the trip reference's enables in one row over the
 # sensing row, pmos below and nmos above, with the sixteen bit-line clamps
-# above them. Stack nodes are strapped over the nmos.
+# above them.
 set logic {
     ties
     {xctrl/xpl xctrl/xnl} {xctrl/xplb xctrl/xnlb} {xctrl/xpa xctrl/xna}
@@ -876,6 +776,7 @@ set logic {
     {xtref/xp_enlb1 xtref/xn_enlb1} {xtref/xp_enlb2 xtref/xn_enlb2} {xtref/xp_enl xtref/xn_enl}
     ties
 }
+
 # Tracks from the bottom. The five long lines that switch in every read
 # keep a short or empty track between them.
 set logic_tracks {
@@ -896,79 +797,65 @@ set stack_nodes {
     xctrl/zero1 xctrl/zero2 xctrl/zero3 xctrl/one1 xctrl/one2 xctrl/one3
     xctrl/evenmid xctrl/oddmid xctrl/zeromid xctrl/onemid xtref/enfs xtref/enls
 }
-set clamps {ties}
-foreach letter {a c e g i k m o ties b d f h j l n p ties} {
-    lappend clamps [expr {$letter eq "ties" ? "ties" : [list xctrl/xn3$letter ""]}]
-}
+set clamps [lmap letter {ties a c e g i k m o ties b d f h j l n p ties} {
+    expr {$letter eq "ties" ? "ties" : [list xctrl/xn3$letter ""]}
+}]
 
-set x_vcc_risers [lmap {column x} $columns {if {$column ne "ties"} continue; expr {$x + $ties_width / 2}}]
-set ends [dict create left [expr {$x_rd - 0.6}] right [expr {$x_vcc + 0.3}]]
 set y_logic [expr {max($y(rep) + 0.6, [lindex [dict get $head active] 1] + 0.5)}]
-set x_logic [expr {$x_row_start + 2}]
-set logic_reach [dict create rd $x_rd xtref/rdb $x_rdb fenf $x_fenf fenl $x_fenl]
-set control [logic_row $logic $logic_tracks $stack_nodes $x_logic $y_logic {vcc vss} $logic_reach]
+set control [logic_row $logic $logic_tracks [expr {$x_row_start + 2}] $y_logic {vcc vss} \
+    [dict create rd $x_rd xtref/rdb $x_rdb fenf $x_fenf fenl $x_fenl]]
 
 # the even clamps stand left of the odd ones, over the gates that drive them
 set risers [dict create xctrl/n3even [lindex [dict get $control span xctrl/n3even] 1] xctrl/n3odd [lindex [dict get $control span xctrl/n3odd] 0]]
-set clamp_x [expr {([dict get $risers xctrl/n3even] + [dict get $risers xctrl/n3odd]) / 2 - 14.1}]
-set bank [logic_row $clamps {{xctrl/n3even xctrl/n3odd}} {} $clamp_x [dict get $control y_top] {vss vss} $risers 0]
+set bank [logic_row $clamps {{xctrl/n3even xctrl/n3odd}} [expr {([dict get $risers xctrl/n3even] + [dict get $risers xctrl/n3odd]) / 2 - 14.1}] \
+    [dict get $control y_top] {vss vss} $risers 0]
 
 # risers on metal4
 proc riser {x y1 y2} {
+    via via3 $x $y1 0
+    via via3 $x $y2 0
     wire metal4 $x $y1 $x $y2
 }
+proc track {row net} {
+    lindex [dict get $row span $net] 2
+}
 foreach net {xctrl/n3even xctrl/n3odd} {
-    set x [dict get $risers $net]
-    set low [dict get $control track $net]
-    set high [dict get $bank track $net]
-    via via3 $x $low 0
-    via via3 $x $high 0
-    riser $x $low $high
+    riser [dict get $risers $net] [track $control $net] [track $bank $net]
 }
 lassign [dict get $control span bn] from to
-set x_bn [expr {($from + $to) / 2}]
-via via3 $x_bn [dict get $control track bn] 0
-via via3 $x_bn $y(bn) 0
-riser $x_bn $y(bn) [dict get $control track bn]
+riser [expr {($from + $to) / 2}] $y(bn) [track $control bn]
 lassign [dict get $div G] gx gy
 stack via2 via3 $gx $gy
-rect metal2 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
-riser $x_rd $gy [dict get $control track rd]
-via via3 $x_rd [dict get $control track rd] 0
-riser $x_rdb [tcl::mathfunc::min {*}$rdb_taps] [dict get $control track xtref/rdb]
-via via3 $x_rdb [dict get $control track xtref/rdb] 0
-foreach net {fenf fenl} x [list $x_fenf $x_fenl] {
-    riser $x $y($net) [dict get $control track $net]
-    via via3 $x [dict get $control track $net] 0
-}
-foreach x [list $x_vss $x_vcc] low [list $y(vss) $y(vccb)] rail [list [dict get $control y_top] [dict get $control y0]] {
+square metal2 $gx $gy
+riser $x_rd $gy [track $control rd]
+riser $x_rdb ${supply.G.y} [track $control xtref/rdb]
+riser $x_fenf $y(fenf) [track $control fenf]
+riser $x_fenl $y(fenl) [track $control fenl]
+foreach x [concat $x_vss $x_vcc [lmap {column x} $columns {if {$column ne "ties"} continue; expr {$x + $ties_width / 2}}]] \
+        low [concat $y(vss) $y(vccb) [lrepeat 3 $sheet_top]] rail [concat [dict get $control y_top] [lrepeat 4 $y_logic]] {
     stack via1 via3 $x $rail
-    riser $x $low $rail
-}
-foreach x $x_vcc_risers {
-    stack via1 via3 $x [dict get $control y0]
-    riser $x [lindex $sheet 1] [dict get $control y0]
+    wire metal4 $x $low $x $rail
 }
 
 # ports
 foreach net {a b c cs len sl0 sl1 lenb csel cselb rd ms} {
-    pin $net [lindex [dict get $control pin $net] 2] {*}[lrange [dict get $control pin $net] 0 1]
+    pin $net {*}[dict get $control pin $net]
 }
-foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    pin bl$index [lindex [dict get $bank pin bl$index] 2] {*}[lrange [dict get $bank pin bl$index] 0 1]
+foreach index [lsearch -all [lrepeat 16 bl] bl] {
+    pin bl$index {*}[dict get $bank pin bl$index]
 }
 foreach index {0 1 2 3 4 5 6 7} {
-    set x [column_x $index]
-    pin sn$index metal1 [expr {$x + $at(n4f)}] [expr {[lindex $sheet 0] - 0.15}]
-    pin so$index metal1 [expr {$x + $drain_x}] [expr {[lindex $sheet 0] - 0.15}]
+    pin sn$index metal1 [expr {[column_x $index] + $at(n4f)}] [expr {$sheet_bottom - 0.15}]
+    pin so$index metal1 [expr {[column_x $index] + $drain_x}] [expr {$sheet_bottom - 0.15}]
 }
 pin vcc metal4 [expr {$x_stripe_start + 0.5}] 1.5
 pin vss metal2 [expr {$x_div + 1}] $y(vss)
 
-select top cell
-puts "ameread_core: [dict size $devices] devices, [array size placed] placed, box [box values]"
-if {[array size placed] != [dict size $devices]} {
-    fail "not placed: [lmap path [dict keys $devices] {if {[info exists placed($path)]} continue; set path}]"
+set missing [lmap path [dict keys $devices] {if {[info exists placed($path)]} continue; set path}]
+if {[llength $missing]} {
+    fail "not placed: $missing"
 }
+select top cell
+puts "ameread_core: [dict size $devices] devices, box [box values]"
 gds write $env(CORE_GDS)
 quit -noprompt

@@ -2,137 +2,141 @@ Drawn core
 ==========
 
 ameread_core (the eight sensing inverters, the trip reference and the charge
-controller) is drawn by layout/ameread_core.tcl in Magic, from the kit's
+controller) is drawn by layout/ameread_core.tcl in Magic from the kit's
 device generators in ihp-sg13g2-fet.tcl and ihp-sg13g2-res.tcl. The script
 reads the core's schematic (cells/ameread_core.sp and the three cells under
-it) for the devices and their nets, takes every width and length from its own
-size table, places the devices in bands and draws every wire itself. A size
-that changes in the schematic but not in the table shows up as an LVS
-mismatch. Every bench of signoff/ameread.toml and of the crossings
-configuration simulates the core's extraction in place of its schematic.
+it) for the devices, their nets and every generator parameter that the
+schematic gives (w, l and ng), so a size lives in the schematic only. It
+states where each device stands and the path of each wire. Positions follow
+the outlines of the generated cells, so a larger P3 or N4l widens the unit
+pitch or lengthens the N4 band, and the wiring follows without an edit.
+Every bench of signoff/ameread.toml and of the crossings configuration
+simulates the core's extraction in place of its schematic.
 
 .. image:: ameread_core.png
 
-The picture is written by layout/render.py (``make picture``) from the built
-GDS.
+The picture is written by layout/render.py (``make picture``) from the GDS
+of commit 467bfa5.
 
-Floorplan
----------
+Floorplan and matching
+----------------------
 
-The sensing row holds 14 columns in one orientation: a dummy, the eight
-inverters and the four replica units of the trip reference in the order
-S0 S1 R1 S2 S3 R2 R3 S4 S5 R4 S6 S7, and a dummy. The replica units share
-their centroid with the inverters, so a linear gradient shifts P3 and N4 of
-the replica and of the inverters alike. A replica unit also holds the
-pull-ups of its two feet, so it takes a pitch of its own (5.0 um against
-3.9 um). The row is symmetric, so the centroids still coincide. The dummies
-hold P3, N4f and N4l with every terminal on its supply, which LVS drops.
+The sensing row holds, from the left, ties, a dummy, the inverters and the
+replica units of the trip reference in the order
+S0 S1 R1 S2 S3 R2, ties, R3 S4 S5 R4 S6 S7, a dummy and ties. Every unit has
+the same pitch (4.8 um as drawn) and the same orientation, and a replica unit
+draws P2, P3, N4f, N4l, N5f and N5l exactly where an inverter draws them, so
+the replica and the inverters share one centroid. A dummy holds P3 on vcc and
+N4f and N4l on vss, which LVS drops. From the top, a unit holds:
 
-The controller's logic stands in two rows over the middle of the sensing row,
-with the trip reference's enables beside the lower row, and the sixteen
-bit-line clamps stand in one row above it, the even ones then the odd ones,
-each under its bit-line port. The bands, from the bottom:
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Band
+     - Contents
+   * - P
+     - P2, P3 and P6 side by side in one n-well, gates of P2 and P3 below,
+       gate of P6 above. A replica unit has no P6.
+   * - Stripe
+     - The guarded lines of pbias, tapf and tapl (see below)
+   * - N4
+     - N4f at the top and N4l turned so that its gate runs down the band,
+       its drain at the top and its source at the bottom
+   * - N5
+     - N5f and N5l, gates below, sources to the vss rail above them
+   * - Pull-ups
+     - In a replica unit only, the pull-ups of its two feet, in their own
+       n-well under the enable buses
+
+The divider stands at the left end: N_div, then r_bot, r_mid and r_top,
+hanging from just under the stripe. tapl joins the heads of r_top and
+r_mid and enters its line from below, and tapf joins the feet of r_mid
+and r_bot and rises 12 um between r_mid and r_top to its line. The right
+end holds the replica's head (P_head), the pbias preset (N_pre) and the
+feet's pull-up supply (P_pu), and the risers of rdb, fenf, fenl, vss and
+vcc.
+
+The controller and the trip reference's enables share one logic row over
+the sensing row, pmos below and nmos above, each column a pmos under the
+nmos that shares its gate. The sixteen bit-line clamps stand above it, the
+even ones left of the odd ones.
+
+Wiring
+------
+
+Wires are drawn from stated points: the terminals of the generated devices,
+the lines of the stripe and the tracks of the logic row. Each unit takes its
+gate line (sn in an inverter) on metal1 straight down from P2's gate to
+N4f's gate and on metal2 to the middle of N4l's gate, and its drain line (so
+in an inverter) on metal1 from P3 and P6 down to N4l's drain and N4f's
+drain. Between neighbouring units a vcc line on metal1 runs down to the
+stripe and a vss line on metal1 and metal2 runs from under it to the vss
+rail, which keeps each unit's lines off its neighbours'. bn runs on metal3
+0.35 um above the pull-up band, fenf and fenl on metal3 below the footers,
+1 um apart.
+
+In the logic row every gate and output meets the channel between the pmos
+and the nmos. An output steps out of its device before it takes its via,
+clear of the gate's contact, and rises on metal2 to its metal3 track. The
+tracks are stated, from the bottom, at a 0.8 um pitch:
 
 .. list-table::
    :header-rows: 1
    :widths: 12 88
 
-   * - Band
-     - Contents
-   * - res
-     - The three rhigh resistors of the tap divider end to end, ordered so
-       that both taps fall between the outer replica units
-   * - n5
-     - N5f and N5l, the footers
-   * - n4
-     - N4f at the top of the band beside N4l, turned so that its 12.8 um gate
-       runs up the band. The pbias preset in the middle of the row, and the divider's foot switch at the end nearest the foot
-   * - p
-     - P2, P3 and P6 of each inverter, P2, P3 and the two pull-ups of each
-       replica unit, and in the middle the replica's head and the pull-ups'
-       supply, all in one n-well
-   * - nl, pl
-     - The lower logic row: each pmos over the nmos that shares its gate, and
-       the trip reference's enables to the side of the divider's foot
-   * - pl2, nl2
-     - The upper logic row, back to back with the lower one on its pmos
-   * - n3
-     - The bit-line clamps N3
+   * - Track
+     - Nets
+   * - 0
+     - rd
+   * - 1
+     - lenb, p1gate0, p1gate1, n3odd, enfb
+   * - 2
+     - abar, n3even, ms
+   * - 3
+     - n2gate0, n2gate1, msb
+   * - 4
+     - bn, rdb
+   * - 6
+     - cbar, enlb
+   * - 8
+     - cselb, fenf
+   * - 10
+     - csel, fenl
 
-The order of the logic is found by the script. An nmos stack keeps its
-columns together, from the output down. A local search moves blocks of
-columns wherever the total span of the nets shrinks, the single row is then
-folded in two, and a further search, restarted from twenty perturbed folds
-with a fixed seed, charges extra for a net that crosses between the rows, for
-bn in the upper row and for a clamp gate line that ends in the
-lower one.
+A net within one column (a, b, c, cs, len, sl0, sl1) takes no track. The
+script fails if two nets of one track meet or two pins meet on metal2. A
+stack node is a metal1 strap over the nmos. Risers between the rows and to
+the sensing row are on metal4.
 
-Wiring
-------
+Where pbias runs
+----------------
 
-Each band of the sensing row has a routing channel below it and one above
-it. A device's source and drain rise on metal1 to a via line beside the band
-and enter a channel on metal2, and a gate leaves the generator's own via on
-metal2. Every net takes one metal3 track in each channel that it reaches,
-packed by the left edge at a 0.64 um pitch, and one metal4 riser joins its
-tracks in different channels. A turned N4l keeps its gate contact at the
-middle of its length and takes a via of the script's own there, which saves
-the sense node a 12.8 um bar of metal2.
+pbias runs on one metal3 line of a stripe between the P band and the N4
+band, from the first inverter to the preset. The stripe holds seven metal3
+lines at a 0.5 um pitch, from the bottom vcc, tapl, vcc, tapf, vcc, pbias
+and vcc, under a vcc sheet on metal4 and over a vcc sheet on metal2, and
+each of pbias, tapf and tapl is closed by vcc at both ends. The guard is a
+shield. The lines that cross the stripe (each unit's gate line and drain
+line, and N_pre's drain) cross it on metal1 at right angles under the
+metal2 sheet, so no net crosses pbias without vcc between them. pbias
+leaves its line only to P3's gates above the stripe and, through metal2
+islands in the sheet, to each replica unit's drain line and to N_pre.
+Nothing that switches runs beside pbias on any layer outside the P3s.
 
-The two logic rows share one routing region each, between the row's nmos and
-its pmos, whose tracks run over the devices from one row of device centres
-to the other. Every gate and every output of the row meets there: each
-drain steps 0.45 um away from its gate before it passes the gate's contact,
-and its via stands at the device. The two devices of a column line up by
-their gates, which share a net, and an output is the drain of both. The
-sources go to the supply channels outside the rows, and the node inside an
-nmos stack is a metal1 strap between its two neighbouring pins.
+Sizes
+-----
 
-Some nets keep room from the others:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Net
-     - Rule
-   * - bn, fenf, fenl
-     - One track along the row, the nearest to its band, with two free tracks
-       on either side, and a riser where the logic meets the row
-   * - pbias
-     - One track along the row in the channel above p, one free track on
-       either side, and a riser of its own from each replica unit and from
-       the middle of the row. The fast tap runs once along the channel above
-       n4 in the same way
-   * - sn, so
-     - A sense node keeps one free track and two free riser slots from any
-       inverter output, because the inverter's gain multiplies their
-       coupling as the output falls. The outputs take the tracks nearest the
-       bands, then the sense nodes
-   * - sn, so, pbias risers
-     - Placed first, two free slots from every other riser
-
-The ports are labelled on their metal3 tracks. Magic writes an rhigh without
-EXTBlock and nSD, which the deck needs to see a resistor, so
-layout/rhigh_marks.py copies the pSD of each rhigh onto both layers as the
-kit's PCell draws them. ``make layout`` builds build/layout/ameread_core.gds,
-and ``make views`` includes it.
-
-Checks
-------
-
-signoff/ameread_core.toml (kind analog) runs the kit's KLayout DRC, LVS in
-Magic and netgen and a capacitance-only extraction, and judges one row on the
-core alone, the low-power trip point of inverter 0 in benches/core_trip.sp.
-That deck drives RD, MS, A, B, C and CS through sg13g2_buf_2, feeds VCG
-through 1 kohm and loads each SO with an sg13g2_inv_1. Its planted fault
-(tests/cases/faults/core_drain_jog.patch) jogs the drain of each turned N4l
-toward the wire of its gate, which shorts SO to SN, and LVS must catch it.
+Each device takes its w, l and ng from the schematic. The unit pitch and
+the heights of the bands are computed from the generated outlines: P3 sets
+the width of the P band and N4l the height of the N4 band. Up to four times
+the gate area of P3 or N4l at the same W/L only moves the devices and wires
+beside and below them.
 
 Results
 -------
 
-From ``signoff run signoff/ameread_core.toml`` on the layout as committed:
+From ``signoff run signoff/ameread_core.toml`` on commit 467bfa5:
 
 .. list-table::
    :header-rows: 1
@@ -143,130 +147,134 @@ From ``signoff run signoff/ameread_core.toml`` on the layout as committed:
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - match (netgen counts 224 devices, 116 nets and 47 ports)
-   * - Planted fault
-     - caught by LVS (SO shorted to SN)
+     - match
+   * - Planted fault (tests/cases/faults/core_drain_jog.patch)
+     - caught by LVS (each sn shorted to its so)
    * - Area
-     - 4,855 um2
+     - 4,462 um2 (4,855 um2 landed)
    * - Wiring capacitance, extracted
-     - 441 fF in all
+     - 379 fF in all (441 fF landed)
    * - core_trip, low-power trip, extracted, five corners
      - 276.5 to 280.1 mV (80 to 320 mV)
    * - core_trip, fast trip, extracted, five corners
      - 139.6 to 143.0 mV
 
-Wire capacitance of the lines that switch in a read, from Magic's extraction
-of the first drawing and of this one (each net's own wiring, to ground and to
-every other net):
+The capacitance tables compare ``signoff extract signoff/ameread_core.toml``
+on the landed core (commit 165e21b) with the same command on commit
+467bfa5, summing the extraction's capacitors. Coupling into pbias and the
+taps, in fF:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 52 24 24
+
+   * - Coupling
+     - Landed
+     - Commit 467bfa5
+   * - pbias to bn
+     - 2.61
+     - 0.14
+   * - pbias to fenf, fenl
+     - 1.07, 0.27
+     - 0.00, 0.00
+   * - pbias to rdb
+     - 0.87
+     - 0.01
+   * - pbias to the eight inverters' mid nodes
+     - 0.97
+     - 0.07
+   * - pbias to so0 to so7
+     - 0.30
+     - 0.24
+   * - pbias to sn0 to sn7
+     - 0.15
+     - 0.18
+   * - pbias to every net that switches in a read
+     - 4.12
+     - 0.64
+   * - pbias to the nets that switch only with RD or MS
+     - 8.91
+     - 0.45
+   * - tapf to every net that switches in a read
+     - 3.23
+     - 0.04
+   * - tapf to the nets that switch only with RD or MS
+     - 11.26
+     - 0.45
+   * - tapl to every net that switches in a read
+     - 2.59
+     - 0.21
+   * - tapl to the nets that switch only with RD or MS
+     - 7.05
+     - 0.65
+   * - pbias, tapf, tapl in all
+     - 33.0, 27.2, 24.3
+     - 40.0, 29.7, 35.1
+
+The nets that switch only with RD or MS are rd, rdb, ms, msb, fenf, fenl,
+the enables' inner nodes, the divider's foot and the replica units' feet
+and mid nodes. What remains of pbias's coupling to the nets of a read is
+inside each inverter: P3's gate contact beside its own drain and source and
+beside P2's gate, 0.06 fF an inverter, and 0.14 fF to bn beside the P3s.
+The stripe cannot reach it, so the aim of 0.3 fF is not met. The feet and
+mid nodes of the replica units couple to pbias and the taps through the
+replica devices' own terminals.
+
+Total capacitance of each line that switches, to ground and to every other
+net, in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
 
    * - Net
-     - First drawing
-     - This drawing
+     - Landed
+     - Commit 467bfa5
    * - bn
-     - 39.8 fF
-     - 20.2 fF
-   * - fenf, fenl
-     - 28.1 fF, 25.1 fF
-     - 10.8 fF, 12.3 fF
-   * - C and A complements
-     - 25.1 fF, 21.0 fF
-     - 7.8 fF, 6.8 fF
+     - 15.5
+     - 17.6
+   * - cbar, abar
+     - 9.5, 6.0
+     - 9.8, 8.9
    * - csel, cselb
-     - 21.3 fF, 21.9 fF
-     - 5.8 fF, 5.8 fF
+     - 5.3, 6.0
+     - 8.3, 10.8
    * - Clamp gate lines
-     - 16.4 fF, 15.8 fF
-     - 4.0 fF, 4.0 fF
-   * - All 33 switching nets of the controller, summed
-     - 312.9 fF
-     - 107.1 fF
-   * - The same, coupling between two of them counted once
-     - 224.5 fF
-     - 84.5 fF
-   * - Each so, each sn
-     - 4.2 to 5.4 fF, 6.8 to 7.8 fF
-     - 2.9 to 3.3 fF, 6.2 to 6.9 fF
-   * - pbias, fast tap, low-power tap
-     - 46.2 fF, 31.8 fF, 33.4 fF
-     - 29.5 fF, 28.7 fF, 28.5 fF
+     - 3.9, 3.8
+     - 6.2, 6.0
+   * - n2gate0, n2gate1
+     - 2.2, 2.1
+     - 3.5, 4.4
+   * - p1gate0, p1gate1
+     - 2.3, 2.6
+     - 5.0, 4.3
+   * - The controller's 45 nets other than vcc and vss, summed
+     - 84.1
+     - 110.0
+   * - Each so
+     - 3.1 to 4.8
+     - 1.4
+   * - Each sn
+     - 5.7 to 6.6
+     - 4.8
+   * - Each bit line at its clamp
+     - 0.53 to 0.67
+     - 0.22 to 0.26
+   * - fenf, fenl (switch only with RD and MS)
+     - 19.6, 20.4
+     - 18.1, 18.2
+   * - sn to its own so, largest
+     - 0.96
+     - 0.26
+   * - sn to any other so, largest
+     - 0.24
+     - 0.00
 
-The present drawing takes the inverters' footer enables from the trip
-reference instead of the controller (design notes, Low-power read charge), so
-fenf and fenl run from the reference's logic and carry 19.6 and 20.4 fF, but
-they switch only with RD and MODE. In its extraction bn carries 15.5 fF, the C
-and A complements 9.5 and 6.0 fF, csel and cselb 5.3 and 6.0 fF, pbias
-33.0 fF and the taps 27.2 and 24.3 fF.
-
-The benches at tt, each run with ``signoff sim signoff/ameread.toml BENCH
---corner tt`` on the extracted core (``--schematic`` for the first column), on
-the working tree of the commit that brought the footer change. CPU is
-ngspice's own time:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Figure
-     - Schematic
-     - Extracted
-     - Specification
-   * - current_fast
-     - 9.45 uA, 697 fC a read
-     - 11.26 uA, 830 fC a read
-     - at most 12 uA
-   * - current_fast, CPU
-     - 212 s
-     - 251 s
-     -
-   * - current_lp
-     - 2.56 uA, 756 fC a read
-     - 2.92 uA, 861 fC a read
-     - at most 3 uA
-   * - current_lp, CPU
-     - 349 s
-     - 415 s
-     -
-   * - access, t_dout
-     - 2.84 ns
-     - 3.94 ns
-     - at most 30 ns
-   * - access, CPU
-     - 89 s
-     - 82 s
-     -
-
-The extracted wiring adds 133 fC to every fast read and 105 fC to every
-low-power read: the controller's lines, the sense nodes, which the bit lines
-charge, and the inverter outputs, which every '1' discharges.
-
-trip_first at ss_cold on the extracted core, from the same working tree, with
-the rows' 30 samples (``signoff sim signoff/ameread.toml trip_first --corner
-ss_cold --samples 30``):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - Extracted
-     - Row
-   * - First read after RD rises, gap
-     - 110.1 mV
-     - at least 100 mV
-   * - First read after a mode change, gap
-     - 120.9 mV
-     - at least 100 mV
-   * - First fast read, 3-sigma ends
-     - 153.8 to 182.1 mV
-     - 80 to 320 mV
-   * - First low-power read, 3-sigma ends
-     - 260.9 to 295.9 mV
-     - 80 to 320 mV
-
-Without mismatch the first fast read trips at 166.4 mV against 140.3 mV
-settled, because pbias is still 26 mV short of its level when B falls. The drawn pbias carries
-33 fF of wire where the schematic assumed 6 fF, which slows that rise.
+The controller's lines carry more wire than in the landed core, which
+folded the controller into two rows ordered by a search, so the aim of no
+more wire on the lines that switch in every read is not met line by line.
+The outputs and sense nodes carry less, and the charge of a read is lower.
+From ``signoff sim signoff/ameread.toml current_lp --corner tt`` on the
+extracted core of commit 467bfa5, current_lp is 2.908 uA and 857.9 fC a
+read, against 2.92 uA and 861 fC for the landed core. The other benches were
+not run on this drawing.

@@ -547,7 +547,9 @@ via via1 $x_tapf $level
 wire metal2 $x_tapf $level $x_tapf $line(tapf)
 via via2 $x_tapf $line(tapf)
 wire metal1 ${r_bot.R1.x} ${r_bot.R1.y} ${r_bot.R1.x} -1.2 [lindex [dict get $div D] 0] -1.2
-via via1 [lindex [dict get $div S] 0] $y(vss)
+lassign [dict get $div S] sx sy
+wire metal1 $sx $sy $sx $y(vss)
+via via1 $sx $y(vss)
 rect metal1 [expr {${r_top.R2.x} - 0.3}] [expr {${r_top.R2.y} - 0.15}] [expr {${r_top.R2.x} + 0.3}] [expr {${r_top.R2.y} + 0.15}]
 pin vcg metal1 ${r_top.R2.x} ${r_top.R2.y}
 

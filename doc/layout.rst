@@ -128,10 +128,15 @@ Sizes
 -----
 
 Each device takes its w, l and ng from the schematic. The unit pitch and
-the heights of the bands are computed from the generated outlines: P3 sets
-the width of the P band and N4l the height of the N4 band. Up to four times
-the gate area of P3 or N4l at the same W/L only moves the devices and wires
-beside and below them.
+the heights of the bands are computed from the generated outlines, so P3
+sets the width of the P band and N4l the height of the N4 band, and a
+larger P3 or N4l only moves the devices and wires beside and below it. With
+xp3 and xp3r1 to xp3r4 at w=1u l=1.4u and xn4l and xn4lr1 to xn4lr4 at
+w=0.48u l=25.6u (four times the gate area at the same W/L) and nothing else
+changed, ``make layout`` and ``signoff run signoff/ameread_core.toml --only
+drc,lvs`` on commit 4c45865 report no DRC violation and an LVS match, at
+5,437 um2. Commit 4c45865 extracts the same netlist as commit 467bfa5, from
+which the figures below are taken.
 
 Results
 -------

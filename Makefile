@@ -17,7 +17,7 @@ build/bench/%.sp build/bench/%.ctl: scripts/benchgen.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< $* $@
 
-check: check-seq check-reads check-parts
+check: check-seq check-reads check-window check-parts
 
 check-parts:
 	tclsh tests/run_parts.tcl
@@ -34,4 +34,5 @@ clean:
 
 include mk/seq.mk
 include mk/reads.mk
+include mk/window.mk
 include mk/layout.mk

@@ -26,8 +26,9 @@ xcore a b c rd 0 ms vcg sl0 sl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 * probe inverters
 * each trip is read from a probe inverter whose pbias is held at the level that the core's pbias
-* had as b fell. a ramp on sn at a bit line's slope cannot show it, because so's delay puts the
-* crossing 100 mV or more past the trip, where n4's current alone sets it whatever pbias is.
+* had as a fell through mid-rail, after b's fall has kicked it. a ramp on sn at a bit line's slope
+* cannot show it, because so's delay puts the crossing 100 mV or more past the trip, where n4's
+* current alone sets it whatever pbias is.
 vsn sn 0 0
 vfast fast 0 {vdd}
 vlow low 0 0
@@ -63,16 +64,16 @@ xlatch_tolp so_tolp vcc 0 dout_tolp vcc 0 ameread_latch
 cdout_tolp dout_tolp 0 10f
 
 .control
-save v(xcore.pbias) v(half) v(so_settledfast) v(so_firstfast) v(so_tofast) v(so_settledlp) v(so_firstlp) v(so_tolp)
+save v(xcore.pbias) v(half) v(a) v(so_settledfast) v(so_firstfast) v(so_tofast) v(so_settledlp) v(so_firstlp) v(so_tolp)
 
 * first read after rd rises, fast mode
-tran 0.1n 152n 0 2n
-meas tran pb_first_fast find v(xcore.pbias) at=152n
-set pb_first_fast = "$&pb_first_fast"
+tran 0.1n 154n 0 2n
 let level = v(half)[0]
 set vhalf = "$&level"
 let level = 2*v(half)[0]
 set vfull = "$&level"
+meas tran pb_first_fast find v(xcore.pbias) when v(a)=$vhalf fall=1
+set pb_first_fast = "$&pb_first_fast"
 
 * first read after rd rises, low-power mode
 alter @vms[pwl] = [ 0 0 9n 0 9.2n 0 ]
@@ -80,8 +81,8 @@ alter @va[pwl] = [ 0 $vfull 596n $vfull 596.2n 0 ]
 alter @vb[pwl] = [ 0 $vfull 595n $vfull 595.2n 0 ]
 alter @vc[pwl] = [ 0 $vfull 595n $vfull 595.2n 0 ]
 * pbias has settled long before b falls in low-power mode, so the step may grow to 10 ns
-tran 0.1n 595n 0 10n
-meas tran pb_first_lp find v(xcore.pbias) at=595n
+tran 0.1n 597n 0 10n
+meas tran pb_first_lp find v(xcore.pbias) when v(a)=$vhalf fall=1
 set pb_first_lp = "$&pb_first_lp"
 
 * first read after a change to fast mode
@@ -90,8 +91,8 @@ alter @vms[pwl] = [ 0 0 9n 0 9.2n $vfull ]
 alter @va[pwl] = [ 0 $vfull 186n $vfull 186.2n 0 ]
 alter @vb[pwl] = [ 0 $vfull 185n $vfull 185.2n 0 ]
 alter @vc[pwl] = [ 0 $vfull 185n $vfull 185.2n 0 ]
-tran 0.1n 185n 0 2n
-meas tran pb_tofast find v(xcore.pbias) at=185n
+tran 0.1n 187n 0 2n
+meas tran pb_tofast find v(xcore.pbias) when v(a)=$vhalf fall=1
 set pb_tofast = "$&pb_tofast"
 let pb_start = v(xcore.pbias)[0]
 set pb_settled_lp = "$&pb_start"
@@ -101,8 +102,8 @@ alter @vms[pwl] = [ 0 $vfull 9n $vfull 9.2n 0 ]
 alter @va[pwl] = [ 0 $vfull 741n $vfull 741.2n 0 ]
 alter @vb[pwl] = [ 0 $vfull 740n $vfull 740.2n 0 ]
 alter @vc[pwl] = [ 0 $vfull 740n $vfull 740.2n 0 ]
-tran 0.1n 740n 0 10n
-meas tran pb_tolp find v(xcore.pbias) at=740n
+tran 0.1n 742n 0 10n
+meas tran pb_tolp find v(xcore.pbias) when v(a)=$vhalf fall=1
 set pb_tolp = "$&pb_tolp"
 let pb_start = v(xcore.pbias)[0]
 set pb_settled_fast = "$&pb_start"

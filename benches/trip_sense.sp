@@ -5,7 +5,9 @@ ameread trip point in force while a byte is sensed
 .include cells/ameread_latch.sp
 .include cells/ameread_path.sp
 .include cells/ameread_sense.sp
-.option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11
+* reltol of 2e-3 moved no figure by more than 0.5 mV against 1e-3 at ss_cold and
+* cut the transients' iterations by 30%
+.option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11 reltol=2e-3
 
 * supplies, VCG through 1 kohm
 vvcc vcc 0 {vdd}
@@ -99,7 +101,7 @@ xcolumn7 bl14 vcc fgread dv1 sl0 0 cell_column
 efgread fgread vcg dv1 0 1
 cwsl0 sl0 0 5f
 
-* column 1 stays clamped through the read; its lines keep their wire
+* column 1's lines stay clamped and keep only their wire
 cwbl1 bl1 0 3.2f
 cwbl3 bl3 0 3.2f
 cwbl5 bl5 0 3.2f
@@ -118,9 +120,10 @@ vvt0 vt0 0 0
 bdv1 dv1 0 v = v(vt0) - v(vcgsrc) + v(vwinref)
 
 * probe inverters
-* Each probe reads two trips, one in each sweep. Probes 1 and 2 read both ends
-* of one start's gap, so the gap compares one inverter's two modes as the core's
-* own inverters do.
+* Probes 1 to 4 read a fast trip in the first sweep and a low-power trip in the
+* second. Probes 1 and 2 read both ends of one start's gap, so a gap compares one
+* inverter's two modes as the core's own inverters do. Probe 5 stays in
+* low-power mode for the late trip.
 vsn_probe sn_probe 0 0
 vfen_fast fen_fast 0 {vdd}
 vfen_low fen_low 0 0
@@ -176,7 +179,7 @@ save v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) v(sn7)
 set pbias_node = xcore.pbias
 unset late
 
-* fast mode, a settled read and the next one
+* fast mode, a settled read and the next one, followed to its first output
 tran 0.2n 104n 0 1n
 let level = v(half)[0]
 set vhalf = "$&level"
@@ -205,11 +208,12 @@ set t_fast_second_start = "$&t_start"
 set t_fast_second_stop = "$&t_stop"
 
 * low-power mode, the same two reads one 295 ns period apart
+* the settled read is followed until A rises, the next one to its first output
 alter vms_in dc = 0
-alter @va_in[pwl] = [ 0 $vfull 13.8n $vfull 14n 0 157.5n 0 157.7n $vfull 308.8n $vfull 309n 0 452.5n 0 452.7n $vfull ]
-alter @vb_in[pwl] = [ 0 $vfull 10n $vfull 10.2n 0 161.3n 0 161.5n $vfull 305n $vfull 305.2n 0 456.3n 0 456.5n $vfull ]
-alter @vc_in[pwl] = [ 0 $vfull 10n $vfull 10.2n 0 161.3n 0 161.5n $vfull 305n $vfull 305.2n 0 456.3n 0 456.5n $vfull ]
-tran 0.2n 453.5n 0 2n
+alter @va_in[pwl] = [ 0 $vfull 13.8n $vfull 14n 0 157.5n 0 157.7n $vfull 308.8n $vfull 309n 0 ]
+alter @vb_in[pwl] = [ 0 $vfull 10n $vfull 10.2n 0 161.3n 0 161.5n $vfull 305n $vfull 305.2n 0 ]
+alter @vc_in[pwl] = [ 0 $vfull 10n $vfull 10.2n 0 161.3n 0 161.5n $vfull 305n $vfull 305.2n 0 ]
+tran 0.2n 410n 0 2n
 set late
 
 set window_name = lp_settled
@@ -227,19 +231,16 @@ set t_lp_settled_start = "$&t_start"
 set t_lp_settled_stop = "$&t_stop"
 set t_lp_settled_last = "$&t_last"
 
+unset late
 set window_name = lp_second
 let window_after = 300n
 .include benches/lib/window.ctl
 set pb_lp_second_high = "$&pbias_high"
 set pb_lp_second_low = "$&pbias_low"
-set pb_lp_second_late = "$&pbias_late_low"
-set sn_lp_second_final = "$&sn_final"
 let t_start = window_start*1e9
 let t_stop = window_stop*1e9
-let t_last = (last_stop - a_fall)*1e9
 set t_lp_second_start = "$&t_start"
 set t_lp_second_stop = "$&t_stop"
-set t_lp_second_last = "$&t_last"
 
 * trips of the probes
 * 5 mV steps put each trip within 0.3 mV of a 0.5 mV sweep at tt, at a fifth of its cost
@@ -249,7 +250,7 @@ alter vpb_probe2 dc = $pb_fast_second_low
 alter vpb_probe3 dc = $pb_fast_settled_high
 alter vpb_probe4 dc = $pb_fast_second_high
 alter vpb_probe5 dc = $pb_lp_settled_late
-dc vsn_probe 0.02 0.5 5m
+dc vsn_probe 0.02 0.4 5m
 meas dc trip1 when v(so_probe1)=$vhalf fall=1
 meas dc trip2 when v(so_probe2)=$vhalf fall=1
 meas dc trip3 when v(so_probe3)=$vhalf fall=1
@@ -267,18 +268,15 @@ alter vpb_probe1 dc = $pb_lp_settled_high
 alter vpb_probe2 dc = $pb_lp_second_high
 alter vpb_probe3 dc = $pb_lp_settled_low
 alter vpb_probe4 dc = $pb_lp_second_low
-alter vpb_probe5 dc = $pb_lp_second_late
-dc vsn_probe 0.02 0.5 5m
+dc vsn_probe 0.02 0.4 5m
 meas dc trip1 when v(so_probe1)=$vhalf fall=1
 meas dc trip2 when v(so_probe2)=$vhalf fall=1
 meas dc trip3 when v(so_probe3)=$vhalf fall=1
 meas dc trip4 when v(so_probe4)=$vhalf fall=1
-meas dc trip5 when v(so_probe5)=$vhalf fall=1
 set trip_lp_settled_low = "$&trip1"
 set trip_lp_second_low = "$&trip2"
 set trip_lp_settled_high = "$&trip3"
 set trip_lp_second_high = "$&trip4"
-set trip_lp_second_late = "$&trip5"
 
 * figures
 let vtrip_fast_settled_low_mv = $trip_fast_settled_low*1000
@@ -292,9 +290,7 @@ let vtrip_lp_second_high_mv = $trip_lp_second_high*1000
 let vtrip_gap_settled_mv = vtrip_lp_settled_low_mv - vtrip_fast_settled_high_mv
 let vtrip_gap_second_mv = vtrip_lp_second_low_mv - vtrip_fast_second_high_mv
 let vtrip_lp_settled_late_mv = $trip_lp_settled_late*1000
-let vtrip_lp_second_late_mv = $trip_lp_second_late*1000
 let margin_lp_settled_late_mv = $sn_lp_settled_final*1000 - vtrip_lp_settled_late_mv
-let margin_lp_second_late_mv = $sn_lp_second_final*1000 - vtrip_lp_second_late_mv
 let pbias_rise_fast_settled_mv = ($pb_fast_settled_high - $pb_fast_rest)*1000
 let pbias_fall_fast_settled_mv = ($pb_fast_rest - $pb_fast_settled_low)*1000
 let pbias_rise_fast_second_mv = ($pb_fast_second_high - $pb_fast_rest)*1000
@@ -320,9 +316,7 @@ echo "vtrip_lp_second_high_mv = $&vtrip_lp_second_high_mv"
 echo "vtrip_gap_settled_mv = $&vtrip_gap_settled_mv"
 echo "vtrip_gap_second_mv = $&vtrip_gap_second_mv"
 echo "vtrip_lp_settled_late_mv = $&vtrip_lp_settled_late_mv"
-echo "vtrip_lp_second_late_mv = $&vtrip_lp_second_late_mv"
 echo "margin_lp_settled_late_mv = $&margin_lp_settled_late_mv"
-echo "margin_lp_second_late_mv = $&margin_lp_second_late_mv"
 echo "pbias_rise_fast_settled_mv = $&pbias_rise_fast_settled_mv"
 echo "pbias_fall_fast_settled_mv = $&pbias_fall_fast_settled_mv"
 echo "pbias_rise_fast_second_mv = $&pbias_rise_fast_second_mv"
@@ -345,9 +339,7 @@ echo "pbias_lp_settled_low_v = $pb_lp_settled_low"
 echo "pbias_lp_settled_late_v = $pb_lp_settled_late"
 echo "pbias_lp_second_high_v = $pb_lp_second_high"
 echo "pbias_lp_second_low_v = $pb_lp_second_low"
-echo "pbias_lp_second_late_v = $pb_lp_second_late"
 echo "sn_lp_settled_final_v = $sn_lp_settled_final"
-echo "sn_lp_second_final_v = $sn_lp_second_final"
 echo "window_fast_settled_start_ns = $t_fast_settled_start"
 echo "window_fast_settled_stop_ns = $t_fast_settled_stop"
 echo "window_fast_second_start_ns = $t_fast_second_start"
@@ -357,7 +349,6 @@ echo "window_lp_settled_stop_ns = $t_lp_settled_stop"
 echo "window_lp_second_start_ns = $t_lp_second_start"
 echo "window_lp_second_stop_ns = $t_lp_second_stop"
 echo "last_lp_settled_ns = $t_lp_settled_last"
-echo "last_lp_second_ns = $t_lp_second_last"
 
 * schedstat holds the cpu time of this process in ns
 set sched = ( `cat /proc/$$/schedstat` )

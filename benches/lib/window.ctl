@@ -44,7 +44,7 @@ let high = 0.9*vsup
 let pb = v($pbias_node)
 
 * crossings
-* found in the vectors, not with meas: a meas that finds nothing keeps its old value
+* found in the vectors rather than with meas, which keeps its old value when it finds nothing
 let nsamp = length(time)
 let tend = time[nsamp-1]
 let tbefore = time[0,nsamp-2]
@@ -60,7 +60,7 @@ let above = sig ge high
 let edge_bhigh = above[1,nsamp-1] - above[0,nsamp-2]
 let cross_bhigh = tbefore + (tafter - tbefore)*(high - sig[0,nsamp-2])/(sig[1,nsamp-1] - sig[0,nsamp-2] + (1 - abs(edge_bhigh))*1e30)
 
-* window start: b through mid-rail
+* window start, b through mid-rail
 let inside = (edge_b lt 0)*(cross_b ge window_after)
 let window_start = vecmin(cross_b*inside + (1 - inside)*1e30)
 if window_start > tend
@@ -68,7 +68,7 @@ if window_start > tend
   quit 1
 end
 
-* resting level: pbias as b leaves 90 percent
+* resting level, pbias as b leaves 90 percent
 let inside = (edge_bhigh lt 0)*(cross_bhigh le window_start)
 let rest_time = vecmax(cross_bhigh*inside - (1 - inside)*1e30)
 if rest_time < time[0]
@@ -100,7 +100,7 @@ if a_rise > tend
   let a_rise = tend
 end
 
-* window stop: first output falling through mid-rail
+* window stop, the first output falling through mid-rail
 * a rising output never ends the window
 let window_stop = 1e30
 let last_stop = -1e30
@@ -148,7 +148,7 @@ foreach value pbias_start pbias_stop
   end
 end
 
-* after the decision: pbias until a rises, and the last sense node's final level
+* after the decision, pbias until a rises and the last sense node's final level
 if $?late
   let iq = floor(mean(time lt a_rise)*nsamp + 0.5)
   let fq = (a_rise - time[iq-1])/(time[iq] - time[iq-1])

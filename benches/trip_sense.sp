@@ -113,9 +113,11 @@ cwbl15 bl15 0 3.2f
 cwsl1 sl1 0 5f
 
 * native threshold of the floating-gate device, 100 nA x W/L at Vds = 0.1 V
+* The replica carries no mismatch, so that a sample moves each cell by its own
+* devices and not every cell by one draw of the replica (70 mV at ss_cold).
 vrepd repd 0 0.1
 vrepg repg 0 0
-xrep repd repg 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xrep repd repg 0 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
 vvt0 vt0 0 0
 bdv1 dv1 0 v = v(vt0) - v(vcgsrc) + v(vwinref)
 
@@ -224,6 +226,7 @@ set pb_lp_settled_high = "$&pbias_high"
 set pb_lp_settled_low = "$&pbias_low"
 set pb_lp_settled_late = "$&pbias_late_low"
 set sn_lp_settled_final = "$&sn_final"
+set late_lp_settled = "$&late_outputs"
 let t_start = window_start*1e9
 let t_stop = window_stop*1e9
 let t_last = (last_stop - a_fall)*1e9
@@ -349,6 +352,7 @@ echo "window_lp_settled_stop_ns = $t_lp_settled_stop"
 echo "window_lp_second_start_ns = $t_lp_second_start"
 echo "window_lp_second_stop_ns = $t_lp_second_stop"
 echo "last_lp_settled_ns = $t_lp_settled_last"
+echo "late_outputs_lp_settled = $late_lp_settled"
 
 * schedstat holds the cpu time of this process in ns
 set sched = ( `cat /proc/$$/schedstat` )

@@ -6,13 +6,14 @@ set output_dir [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join 
 set ngspice [expr {[info exists env(NGSPICE)] ? $env(NGSPICE) : "ngspice"}]
 set time_limit 60
 
-# times to 1 ps, levels to 0.1 mV
+# times to 1 ps, levels to 0.1 mV, counts exact
 proc tolerance {name} {
     if {[string match *_ns $name]} {return 0.001}
-    return 0.0001
+    if {[string match *_v $name]} {return 0.0001}
+    return 0
 }
 
-set figures {window_start_ns window_stop_ns a_fall_ns a_rise_ns pbias_rest_v pbias_high_v pbias_low_v last_stop_ns sn_final_v pbias_late_low_v}
+set figures {window_start_ns window_stop_ns a_fall_ns a_rise_ns pbias_rest_v pbias_high_v pbias_low_v last_stop_ns sn_final_v pbias_late_low_v late_outputs}
 set window {window_start_ns 10.1 window_stop_ns 20.0 a_fall_ns 12.6 a_rise_ns 47.1 pbias_rest_v 0.76 pbias_high_v 0.812 pbias_low_v 0.745}
 
 # pass: every figure the deck must print; fail: text of the error line it must print
@@ -20,9 +21,10 @@ set cases [list \
     known [list pass $window] \
     outside [list pass $window] \
     swapped [list pass $window] \
-    late [list pass [concat $window {last_stop_ns 40.0 sn_final_v 0.44 pbias_late_low_v 0.7}]] \
+    late [list pass [concat $window {last_stop_ns 40.0 sn_final_v 0.44 pbias_late_low_v 0.7 late_outputs 0}]] \
+    undecided [list pass [concat $window {last_stop_ns 30.0 sn_final_v 0.44 pbias_late_low_v 0.76 late_outputs 1}]] \
+    undecided_two [list pass [concat $window {last_stop_ns 30.0 sn_final_v 0.44 pbias_late_low_v 0.76 late_outputs 2}]] \
     missing_output {fail "error: missing_output: no output falls"} \
-    late_missing {fail "error: late_missing: so6 does not fall before A rises"} \
     no_input {fail "error: no_input: no vector v(so5)"} \
     garbled {fail "error: garbled: v(vcc) starts at 0.2"} \
     no_fall {fail "error: no_fall: B does not fall"} \

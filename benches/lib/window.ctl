@@ -105,20 +105,19 @@ end
 let window_stop = 1e30
 let last_stop = -1e30
 let last_bit = -1
+let late_outputs = 0
 let bit = 0
 foreach line so0 so1 so2 so3 so4 so5 so6 so7
   let inside = (edge_$line lt 0)*(cross_$line gt window_start)*(cross_$line le a_rise)
-  let tout = vecmin(cross_$line*inside + (1 - inside)*1e30)
-  if tout < window_stop
-    let window_stop = tout
+  let tout_$line = vecmin(cross_$line*inside + (1 - inside)*1e30)
+  if tout_$line < window_stop
+    let window_stop = tout_$line
   end
-  if $?late
-    if tout > tend
-      echo "error: $window_name: $line does not fall before A rises"
-      quit 1
-    end
-    if tout > last_stop
-      let last_stop = tout
+  if tout_$line > tend
+    let late_outputs = late_outputs + 1
+  else
+    if tout_$line > last_stop
+      let last_stop = tout_$line
       let last_bit = bit
     end
   end
@@ -149,10 +148,27 @@ foreach value pbias_start pbias_stop
 end
 
 * after the decision, pbias until a rises and the last sense node's final level
+* An output still above mid-rail when a rises has not decided, and the highest
+* of those stands for the latest bit.
 if $?late
   let iq = floor(mean(time lt a_rise)*nsamp + 0.5)
   let fq = (a_rise - time[iq-1])/(time[iq] - time[iq-1])
   let pbias_end = pb[iq-1] + fq*(pb[iq] - pb[iq-1])
+  if late_outputs > 0
+    let late_level = -1e30
+    let bit = 0
+    foreach line so0 so1 so2 so3 so4 so5 so6 so7
+      let sig = v($line)
+      let level = sig[iq-1] + fq*(sig[iq] - sig[iq-1])
+      if tout_$line > tend
+        if level > late_level
+          let late_level = level
+          let last_bit = bit
+        end
+      end
+      let bit = bit + 1
+    end
+  end
   set last_name = "$&last_bit"
   let sig = v(sn$last_name)
   let sn_final = sig[iq-1] + fq*(sig[iq] - sig[iq-1])

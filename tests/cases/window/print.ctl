@@ -14,4 +14,5 @@ if $?late
   echo "last_stop_ns = $&last_stop_ns"
   echo "sn_final_v = $&sn_final"
   echo "pbias_late_low_v = $&pbias_late_low"
+  echo "late_outputs = $&late_outputs"
 end

@@ -1,12 +1,12 @@
-window: so6 never falls in a read followed to a rising, which must fail the run
+window known answer: so2 and so6 are above mid-rail when a rises, and so6, the higher, stands for the latest bit
 .include stub.sp
 
 vpbias pbias 0 pwl(0 0.74 9n 0.76 10.05n 0.76 13n 0.812 15n 0.79 18.5n 0.745 20n 0.77 30n 0.76)
 
-* so6 stays high
+* so6 stays high, so2 falls only to 800 mV
 vso0 so0 0 pwl(0 1.2 21.9n 1.2 22.1n 0)
 vso1 so1 0 pwl(0 1.2 23.9n 1.2 24.1n 0)
-vso2 so2 0 pwl(0 1.2 25.9n 1.2 26.1n 0)
+vso2 so2 0 pwl(0 1.2 25.9n 1.2 26.1n 0.8)
 vso3 so3 0 pwl(0 1.2 19.9n 1.2 20.1n 0)
 vso4 so4 0 pwl(0 1.2 21.9n 1.2 22.1n 0)
 vso5 so5 0 pwl(0 1.2 27.9n 1.2 28.1n 0)
@@ -26,7 +26,7 @@ vsn7 sn7 0 pwl(0 0 15n 0 25n 0.45)
 .control
 set num_threads=1
 tran 0.1n 60n
-set window_name = late_missing
+set window_name = undecided_two
 set pbias_node = pbias
 let window_after = 5n
 set late

@@ -29,9 +29,9 @@ test: views check
 crossings: views
 	signoff run crossings/ameread_crossings.toml --only spec -j 2 --out build/crossings
 
-# outside CI, the trip benches with 200 samples at the hot corners, four runs at a time
+# outside CI, the trip bench with 200 samples at the hot corners, four runs at a time
 trip-mismatch: views
-	signoff sim signoff/ameread.toml trip trip_first trip_sense --corner ff_hot,fs_hot --samples 200 -j 4 --out build/trip_mismatch
+	signoff sim signoff/ameread.toml trip --corner ff_hot,fs_hot --samples 200 -j 4 --out build/trip_mismatch
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 .subckt ameread_sense sn so pbias bn fenf fenl vcc vss
 * pull-up
 xp2 mid sn vcc vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ on by a volt, its drop is microvolts
-xp3 so pbias mid vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ mirror of the replica, small gate so pbias settles in the first read
+xp3 so pbias mid vcc sg13_lv_pmos w=0.2u l=2u ng=1 $ long and narrow, because n4l doubles its offset in low-power mode and more gate slows pbias in the first read
 
 * fast branch
 xn4f so sn footf vss sg13_lv_nmos w=3u l=1u ng=1 $ l of 1 um gives the most weak-inversion current per area

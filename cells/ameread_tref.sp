@@ -44,25 +44,25 @@ xp_pul4 footl4 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
 * replica units, each a copy of the inverter
 * Every p2 copy sits on the fast tap in both modes. Its drop is microvolts, so the mode makes no difference.
 xp2r1 mid1 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r1 pbias pbias mid1 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
+xp3r1 pbias pbias mid1 vcc sg13_lv_pmos w=0.2u l=2u ng=1 $ as p3
 xn4fr1 pbias tapf footf1 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr1 footf1 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
 xn4lr1 pbias tapl footl1 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr1 footl1 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r2 mid2 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r2 pbias pbias mid2 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
+xp3r2 pbias pbias mid2 vcc sg13_lv_pmos w=0.2u l=2u ng=1 $ as p3
 xn4fr2 pbias tapf footf2 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr2 footf2 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
 xn4lr2 pbias tapl footl2 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr2 footl2 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r3 mid3 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r3 pbias pbias mid3 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
+xp3r3 pbias pbias mid3 vcc sg13_lv_pmos w=0.2u l=2u ng=1 $ as p3
 xn4fr3 pbias tapf footf3 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr3 footf3 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
 xn4lr3 pbias tapl footl3 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr3 footl3 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 xp2r4 mid4 tapf rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as p2
-xp3r4 pbias pbias mid4 vcc sg13_lv_pmos w=0.5u l=0.7u ng=1 $ as p3
+xp3r4 pbias pbias mid4 vcc sg13_lv_pmos w=0.2u l=2u ng=1 $ as p3
 xn4fr4 pbias tapf footf4 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr4 footf4 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
 xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l

@@ -27,6 +27,7 @@ xn_div foot rd vss vss sg13_lv_nmos w=16u l=0.13u ng=1 $ wide so its resistance 
 * replica supply and pbias preset
 xp_head rep rdb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 $ cuts the diodes off while rd is low
 xn_pre pbias rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds pbias low so it settles from below
+xc_pbias vcc pbias vcc vcc sg13_lv_pmos w=4u l=4u ng=1
 
 * disabled branch feet held at vcc while rd is high
 * A floating foot charged through its n4 from pbias, a load as large as the replica's own current
@@ -40,6 +41,18 @@ xp_puf3 footf3 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
 xp_pul3 footl3 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
 xp_puf4 footf4 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
 xp_pul4 footl4 enl pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf5 footf5 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf6 footf6 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf7 footf7 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf8 footf8 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf9 footf9 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf10 footf10 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf11 footf11 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf12 footf12 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf13 footf13 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf14 footf14 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf15 footf15 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp_puf16 footf16 enf pu vcc sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * replica units, each a copy of the inverter
 * Every p2 copy sits on the fast tap in both modes. Its drop is microvolts, so the mode makes no difference.
@@ -67,4 +80,54 @@ xn4fr4 pbias tapf footf4 vss sg13_lv_nmos w=3u l=1u ng=1 $ as n4f
 xn5fr4 footf4 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5f
 xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr4 footl4 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
+
+* fast-only replica units, cut off outside fast mode
+xp2r5 mid5 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r5 pbias pbias mid5 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr5 pbias tapf footf5 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr5 footf5 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r6 mid6 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r6 pbias pbias mid6 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr6 pbias tapf footf6 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr6 footf6 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r7 mid7 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r7 pbias pbias mid7 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr7 pbias tapf footf7 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr7 footf7 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r8 mid8 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r8 pbias pbias mid8 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr8 pbias tapf footf8 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr8 footf8 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r9 mid9 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r9 pbias pbias mid9 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr9 pbias tapf footf9 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr9 footf9 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r10 mid10 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r10 pbias pbias mid10 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr10 pbias tapf footf10 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr10 footf10 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r11 mid11 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r11 pbias pbias mid11 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr11 pbias tapf footf11 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr11 footf11 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r12 mid12 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r12 pbias pbias mid12 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr12 pbias tapf footf12 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr12 footf12 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r13 mid13 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r13 pbias pbias mid13 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr13 pbias tapf footf13 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr13 footf13 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r14 mid14 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r14 pbias pbias mid14 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr14 pbias tapf footf14 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr14 footf14 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r15 mid15 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r15 pbias pbias mid15 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr15 pbias tapf footf15 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr15 footf15 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2r16 mid16 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp3r16 pbias pbias mid16 vcc sg13_lv_pmos w=0.2u l=2u ng=1
+xn4fr16 pbias tapf footf16 vss sg13_lv_nmos w=3u l=1u ng=1
+xn5fr16 footf16 enf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends

@@ -248,20 +248,65 @@ proc pin {name layer x y} {
     port make
 }
 
-# Sensing row, left to right: ties, a dummy, the eight inverters and the
-# four replica units in common centroid, ties between the halves, a dummy,
-# ties. A replica unit draws its devices where the inverter draws the same
-# devices and adds the pull-ups of its feet under the footers.
-set row {ties dummy 0 1 r1 2 3 r2 ties r3 4 5 r4 6 7 dummy ties}
+# Sensing row, left to right: ties, a dummy, half the fast-only replica
+# units, the eight inverters and the four replica units in common centroid,
+# ties between the halves, the other half of the fast-only units, a dummy,
+# ties, and the decoupling capacitor of pbias under the stripe's end. A
+# replica unit draws its devices where the inverter draws the same devices
+# and adds the pull-ups of its feet under the footers. A fast-only unit is a
+# replica unit without N4l, N5l and the pull-up of its low-power foot, whose
+# places stay empty.
+set row {ties dummy fast ties 0 1 r1 2 3 r2 ties r3 4 5 r4 6 7 ties fast dummy ties cap}
 set sense {p2 xp2 p3 xp3 p6 xp6 n4f xn4f n4l xn4l n5f xn5f n5l xn5l}
 set replica {p2 xp2r p3 xp3r n4f xn4fr n4l xn4lr n5f xn5fr n5l xn5lr puf xp_puf pul xp_pul}
 set forms {p2 {down h bare} p3 {down h} p6 up n4f {up h bare} n4l turned n5f down n5l down puf up pul up}
+
+# The fast-only units are the schematic's replica units without N4l, in
+# index order. The first half stands at the left end, the second at the
+# right, so their count must be even.
+set fast {}
+foreach path [lsort -dictionary [dict keys $devices xtref/xp2r*]] {
+    set index [string range $path [string length xtref/xp2r] end]
+    if {![dict exists $devices xtref/xn4lr$index]} {
+        lappend fast r$index
+    }
+}
+if {[llength $fast] % 2} {
+    fail "[llength $fast] fast-only replica units, an odd count"
+}
+set half_count [expr {[llength $fast] / 2}]
+set units {}
+foreach column $row {
+    if {$column eq "fast"} {
+        lappend units {*}[lrange $fast 0 $half_count-1]
+        set fast [lrange $fast $half_count end]
+    } else {
+        lappend units $column
+    }
+}
+set row $units
+
+proc kind {column} {
+    if {![string match r* $column]} {
+        return sense
+    }
+    expr {[dict exists $::devices [member $column n4l]] ? "replica" : "fast"}
+}
 
 proc member {column role} {
     if {[string match r* $column]} {
         return xtref/[dict get $::replica $role][string range $column 1 end]
     }
     return xsense$column/[dict get $::sense $role]
+}
+
+proc roles {column} {
+    set kind [kind $column]
+    set roles [dict keys [set ::[expr {$kind eq "sense" ? "sense" : "replica"}]]]
+    if {$kind eq "fast"} {
+        set roles [lsearch -all -inline -not -regexp $roles {^(n4l|n5l|pul)$}]
+    }
+    return $roles
 }
 
 # each role takes the wider of its inverter and replica shapes
@@ -315,6 +360,7 @@ foreach role {p2 p3 p6} {
     set y(bn) [expr {max($y(bn), $base($role) + [rel $role box 3] + 0.35)}]
 }
 set y(rep) [expr {$y(bn) + 1.6}]
+set y(enfb) [expr {$y(rep) + 0.8}]
 set base(n4f) [expr {$sheet_bottom - 0.3 - [rel n4f box 3]}]
 set y(so) [expr {$base(n4f) + [rel n4f active 1] - 0.22}]
 set base(n4l) [expr {$y(so) - [rel n4l D 1]}]
@@ -332,8 +378,8 @@ set y(vccb) [expr {$y(pu) - 0.6}]
 
 proc place_unit {column x} {
     global at base y line
-    set kind [expr {[string match r* $column] ? "replica" : "sense"}]
-    foreach role [dict keys [set ::$kind]] {
+    set kind [kind $column]
+    foreach role [roles $column] {
         set t($role) [put [member $column $role] [dict get $::forms $role] [expr {$x + $at($role)}] $base($role)]
         foreach key {D S G} {
             lassign [dict get $t($role) $key] $role.$key.x $role.$key.y
@@ -351,20 +397,34 @@ proc place_unit {column x} {
     wire metal2 ${p3.G.x} ${p3.G.y} ${p3.G.x} $line(pbias)
     via via2 ${p3.G.x} $line(pbias)
 
-    # the gate line: sn, or tapf and tapl of a replica unit
-    wire metal1 $cf ${p2.G.y} $cf ${n4f.G.y}
-    if {$kind eq "sense"} {
-        via via1 $cf ${n4f.G.y}
-        set top ${n4f.G.y}
-    } else {
+    # The gate line: sn, or tapf and tapl of a replica unit. A fast-only
+    # unit takes only tapf, and enfb from above to P2.
+    if {$kind eq "fast"} {
+        wire metal1 $cf ${n4f.G.y} $cf $line(tapf)
         island $cf $line(tapf)
         island $drain $line(pbias)
-        via via2 $cf $line(tapl)
-        set top $line(tapl)
+        set jog [expr {$cf - 0.75}]
+        set below [expr {${p2.G.y} - 0.45}]
+        set riser_y [expr {${p2.G.y} + 0.2}]
+        wire metal1 $cf ${p2.G.y} $cf $below $jog $below $jog $riser_y
+        via via1 $jog $riser_y
+        wire metal2 $jog $riser_y $jog $y(enfb)
+        via via2 $jog $y(enfb) 0
+    } else {
+        wire metal1 $cf ${p2.G.y} $cf ${n4f.G.y}
+        if {$kind eq "sense"} {
+            via via1 $cf ${n4f.G.y}
+            set top ${n4f.G.y}
+        } else {
+            island $cf $line(tapf)
+            island $drain $line(pbias)
+            via via2 $cf $line(tapl)
+            set top $line(tapl)
+        }
+        set bar [dict get $t(n4l) G]
+        wire metal2 $cf $top $cf [lindex $bar 1] {*}$bar
+        via via1 {*}$bar 0
     }
-    set bar [dict get $t(n4l) G]
-    wire metal2 $cf $top $cf [lindex $bar 1] {*}$bar
-    via via1 {*}$bar 0
 
     # the pull-ups' supplies, rep for a replica unit, and bn
     via via1 ${p2.S.x} ${p2.S.y}
@@ -382,7 +442,8 @@ proc place_unit {column x} {
 
     # feet, footers and the feet's pull-ups
     foreach branch {f l} bus {fenf fenl} {
-        set last [expr {$kind eq "replica" ? "pu$branch" : "n5$branch"}]
+        if {![info exists t(n4$branch)]} continue
+        set last [expr {$kind eq "sense" ? "n5$branch" : "pu$branch"}]
         wire metal1 [set n4$branch.S.x] [set n4$branch.S.y] [set n4$branch.S.x] [set $last.D.y]
         foreach role [list n5$branch pu$branch] {
             if {![info exists t($role)]} continue
@@ -423,9 +484,13 @@ proc place_dummy {name x} {
             lassign [dict get [set $device] $key] $device.$key.x $device.$key.y
         }
     }
-    via via1 ${p3.S.x} ${p3.S.y}
-    via via1 ${p3.D.x} ${p3.D.y}
-    rect metal2 [expr {min(${p3.S.x}, ${p3.D.x}) - 0.1}] $::sheet_top [expr {max(${p3.S.x}, ${p3.D.x}) + 0.1}] [expr {${p3.S.y} + 0.145}]
+    foreach key {S D} side {-1 1} {
+        set strap_y [expr {[set p3.$key.y] - 0.05}]
+        set end [expr {[set p3.$key.x] + 0.45 * $side}]
+        wire metal1 [set p3.$key.x] $strap_y $end $strap_y
+        via via1 $end $strap_y 0
+    }
+    rect metal2 [expr {min(${p3.S.x}, ${p3.D.x}) - 0.6}] $::sheet_top [expr {max(${p3.S.x}, ${p3.D.x}) + 0.6}] [expr {${p3.S.y} + 0.145}]
     set spine [expr {$x + 0.1}]
     set bar [expr {[lindex [dict get $n4f active] 0] - 0.3}]
     rect metal1 [expr {${n4f.G.x} - 0.1}] [expr {[lindex [dict get $n4f active] 1] - 0.3}] [expr {${n4f.D.x} + 0.1}] [expr {${n4f.G.y} + 0.1}]
@@ -436,6 +501,32 @@ proc place_dummy {name x} {
     wire metal1 ${n4l.S.x} ${n4l.S.y} ${n4l.S.x} $y(vss)
     via via1 ${n4l.S.x} $y(vss)
     via via1 $spine $y(vss)
+}
+
+# The decoupling capacitor of pbias stands under the stripe's end in its own
+# well, its gate rising to the pbias line and its source, drain and well
+# tied up to the vcc sheet.
+set cap_shape [shape xtref/xc_pbias {up bare}]
+set cap_margin 0.9
+proc place_cap {x} {
+    global cap_shape line sheet_bottom
+    set x [expr {$x + $::cap_margin + [width_of $cap_shape] / 2}]
+    lassign [dict get $cap_shape box] - y1 - y2
+    set cap [put xtref/xc_pbias {up bare} $x [expr {$sheet_bottom - 0.3 - $y2}]]
+    foreach key {D S G} {
+        lassign [dict get $cap $key] $key.x $key.y
+    }
+    wire metal1 ${G.x} ${G.y} ${G.x} $line(pbias)
+    island ${G.x} $line(pbias)
+    foreach key {D S} {
+        via via1 [set $key.x] [set $key.y]
+        wire metal2 [set $key.x] [set $key.y] [set $key.x] $sheet_bottom
+    }
+    lassign [dict get $cap box] x1 y1 x2 y2
+    set tie_y [expr {$y1 - 0.3}]
+    tie n $x $tie_y
+    wire metal1 $x $tie_y ${S.x} $tie_y ${S.x} ${S.y}
+    rect nwell $x1 [expr {$tie_y - 0.6}] $x2 $y2
 }
 
 # well and substrate ties of every band, with their supplies
@@ -479,14 +570,27 @@ set holes [list [list [expr {$x_tapl - 0.34}] $sheet_bottom [expr {$x_tapl + 0.3
 set columns {}
 foreach column $row {
     lappend columns $column $x
-    if {$column ni {ties dummy}} {
-        lappend holes {*}[unit_holes $column $x]
+    switch $column {
+        ties {set x [expr {$x + $ties_width}]}
+        dummy {set x [expr {$x + $pitch}]}
+        cap {
+            set gate_x [expr {$x + $cap_margin + [width_of $cap_shape] / 2 + [lindex [dict get $cap_shape G] 0]}]
+            lappend holes [list [expr {$gate_x - 0.44}] [expr {$line(pbias) - 0.44}] [expr {$gate_x + 0.44}] [expr {$line(pbias) + 0.44}]]
+            set x [expr {$x + [width_of $cap_shape] + 2 * $cap_margin}]
+        }
+        default {
+            lappend holes {*}[unit_holes $column $x]
+            set x [expr {$x + $pitch}]
+        }
     }
-    set x [expr {$x + ($column eq "ties" ? $ties_width : $pitch)}]
 }
 proc column_x {name} {
     lindex $::columns [expr {[lsearch $::columns $name] + 1}]
 }
+set units [lsearch -all -inline -not -regexp $row {^(ties|dummy|cap)$}]
+set first_unit [lindex $units 0]
+set last_unit [lindex $units end]
+set last_low_power [lindex [lmap column $units {if {[kind $column] eq "fast"} continue; set column}] end]
 
 # Right end: the replica's head, the pbias preset and the feet's pull-up
 # supply, all switched by rdb from the right.
@@ -520,9 +624,9 @@ foreach hole $holes {
 foreach level {0 1 2 3} {
     wire metal3 $x_stripe_start $level $x_stripe_end $level
 }
-set last_replica [expr {[column_x r4] + $at(n4f) + 0.3}]
-foreach {net from to} [list tapl [expr {$x_tapl - 0.3}] $last_replica tapf [expr {$x_tapf - 0.3}] $last_replica \
-                           pbias [expr {[column_x 0] + $at(p3) - 0.3}] [expr {${preset.D.x} + 0.3}]] {
+foreach {net from to} [list tapl [expr {$x_tapl - 0.3}] [expr {[column_x $last_low_power] + $at(n4f) + 0.3}] \
+                           tapf [expr {$x_tapf - 0.3}] [expr {[column_x $last_unit] + $at(n4f) + 0.3}] \
+                           pbias [expr {[column_x $first_unit] + $at(p3) - 0.3}] [expr {${preset.D.x} + 0.3}]] {
     wire metal3 $from $line($net) $to $line($net)
     foreach cap [list [expr {$from - 0.5}] [expr {$to + 0.5}]] {
         rect metal3 [expr {$cap - 0.1}] [expr {$line($net) - 0.5}] [expr {$cap + 0.1}] [expr {$line($net) + 0.5}]
@@ -554,7 +658,10 @@ rect metal1 [expr {${r_top.R2.x} - 0.3}] [expr {${r_top.R2.y} - 0.15}] [expr {${
 pin vcg metal1 ${r_top.R2.x} ${r_top.R2.y}
 
 # Shields between neighbouring units: vcc on metal1 down to the stripe,
-# vss on metal1 and metal2 from under the stripe to the vss rail.
+# vss on metal1 and metal2 from under the stripe to the vss rail. Each
+# carries a tie of every band, because a row longer than 40 um breaks the
+# latch-up distance of 20 um to the ties columns alone.
+set previous ""
 foreach {column x} [concat $columns end [expr {$x_end - 0.09 - [width_of [shape xtref/xp_head {down bare}]] / 2}]] {
     set x [expr {$x + 0.05}]
     wire metal1 $x [expr {$y(bn) - 0.3}] $x $sheet_bottom
@@ -563,12 +670,19 @@ foreach {column x} [concat $columns end [expr {$x_end - 0.09 - [width_of [shape 
         wire $layer $x [expr {$sheet_bottom - 0.45}] $x $y(vss)
     }
     via via1 $x $y(vss)
+    if {"ties" ni [list $column $previous] && $column ne "end"} {
+        tie n $x [expr {$y(bn) - 0.05}]
+        tie p $x [expr {($y(so) + $y(vss)) / 2 - 1}]
+        tie n $x $y(vccb)
+    }
+    set previous $column
 }
 
 foreach {column x} $columns {
     switch $column {
         ties {place_ties $x}
         dummy {place_dummy dummy[expr {$x > $x_end / 2}] $x}
+        cap {place_cap $x}
         default {place_unit $column $x}
     }
 }
@@ -596,18 +710,19 @@ foreach device {head preset supply} {
 # rails, buses and wells along the row
 set x_row_start [column_x ties]
 rect metal2 [expr {$x_div - 0.6}] [expr {$y(vss) - 0.2}] $x_vss [expr {$y(vss) + 0.2}]
-wire metal3 [expr {[column_x 0] + $at(n5f)}] $y(fenf) $x_fenf $y(fenf)
+wire metal3 [expr {[column_x $first_unit] + $at(n5f)}] $y(fenf) $x_fenf $y(fenf)
 wire metal3 [expr {[column_x 0] + $at(n5f)}] $y(fenl) $x_fenl $y(fenl)
 wire metal1 $x_row_start $y(pu) $x_stripe_end $y(pu) 0.3
 wire metal1 $x_row_start $y(vccb) $x_vcc $y(vccb) 0.4
 wire metal3 [expr {[column_x 0] + $at(p6)}] $y(bn) [expr {[column_x 7] + $at(p6)}] $y(bn)
-wire metal3 [expr {[column_x r1] + $at(p2) - 0.4}] $y(rep) ${head.D.x} $y(rep)
+wire metal3 [expr {[column_x $first_unit] + $at(p2) - 0.4}] $y(rep) ${head.D.x} $y(rep)
+wire metal3 [expr {[column_x $first_unit] + $at(p2) - 0.75}] $y(enfb) [expr {[column_x $last_unit] + $at(p2) - 0.75}] $y(enfb)
 foreach {x level} [list $x_fenf $y(fenf) $x_fenl $y(fenl) $x_vss $y(vss)] {
     via via3 $x $level 0
 }
 stack via1 via3 $x_vcc $y(vccb)
 stack via2 via3 $x_vss $y(vss)
-rect nwell $x_row_start [expr {$sheet_top + 0.05}] $x_stripe_end [expr {$y(bn) + 0.3}]
+rect nwell $x_row_start [expr {$sheet_top + 0.05}] $x_stripe_end [expr {$y(bn) + 0.5}]
 rect nwell $x_row_start [expr {$y(vccb) - 0.5}] $x_stripe_end [expr {$y(fenl) - 0.1}]
 
 # A logic row: each column is a device of the lower band, gate up, under
@@ -803,8 +918,8 @@ set clamps [lmap letter {ties a c e g i k m o ties b d f h j l n p ties} {
     expr {$letter eq "ties" ? "ties" : [list xctrl/xn3$letter ""]}
 }]
 
-set y_logic [expr {max($y(rep) + 0.6, [lindex [dict get $head active] 1] + 0.5)}]
-set control [logic_row $logic $logic_tracks [expr {$x_row_start + 2}] $y_logic {vcc vss} \
+set y_logic [expr {max($y(enfb) + 0.6, [lindex [dict get $head active] 1] + 0.5)}]
+set control [logic_row $logic $logic_tracks [column_x 0] $y_logic {vcc vss} \
     [dict create rd $x_rd xtref/rdb $x_rdb fenf $x_fenf fenl $x_fenl]]
 
 # the even clamps stand left of the odd ones, over the gates that drive them
@@ -833,8 +948,10 @@ riser $x_rd $gy [track $control rd]
 riser $x_rdb ${supply.G.y} [track $control xtref/rdb]
 riser $x_fenf $y(fenf) [track $control fenf]
 riser $x_fenl $y(fenl) [track $control fenl]
+lassign [dict get $control span xtref/enfb] from to
+riser [expr {($from + $to) / 2}] $y(enfb) [track $control xtref/enfb]
 foreach x [concat $x_vss $x_vcc [lmap {column x} $columns {if {$column ne "ties"} continue; expr {$x + $ties_width / 2}}]] \
-        low [concat $y(vss) $y(vccb) [lrepeat 3 $sheet_top]] rail [concat [dict get $control y_top] [lrepeat 4 $y_logic]] {
+        low [concat $y(vss) $y(vccb) [lrepeat [llength [lsearch -all $row ties]] $sheet_top]] rail [concat [dict get $control y_top] [lrepeat [llength [lsearch -all $row ties]] $y_logic] $y_logic] {
     stack via1 via3 $x $rail
     wire metal4 $x $low $x $rail
 }

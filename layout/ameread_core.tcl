@@ -249,9 +249,10 @@ proc pin {name layer x y} {
 }
 
 # Sensing row, left to right: ties, a dummy, half the fast-only replica
-# units, the eight inverters and the four replica units in common centroid,
-# ties between the halves, the other half of the fast-only units, a dummy,
-# ties, and the decoupling capacitor of pbias under the stripe's end. A
+# units, ties, the eight inverters and the four replica units in common
+# centroid with ties between their halves, ties, the other half of the
+# fast-only units, a dummy, ties, and the decoupling capacitor of pbias
+# under the stripe's end. A
 # replica unit draws its devices where the inverter draws the same devices
 # and adds the pull-ups of its feet under the footers. A fast-only unit is a
 # replica unit without N4l, N5l and the pull-up of its low-power foot, whose

@@ -16,18 +16,30 @@ simulates the core's extraction in place of its schematic.
 .. image:: ameread_core.png
 
 The picture is written by layout/render.py (``make picture``) from the GDS
-of commit 467bfa5.
+of commit 717ea2c.
 
 Floorplan and matching
 ----------------------
 
-The sensing row holds, from the left, ties, a dummy, the inverters and the
-replica units of the trip reference in the order
-S0 S1 R1 S2 S3 R2, ties, R3 S4 S5 R4 S6 S7, a dummy and ties. Every unit has
-the same pitch (4.8 um as drawn) and the same orientation, and a replica unit
-draws P2, P3, N4f, N4l, N5f and N5l exactly where an inverter draws them, so
-the replica and the inverters share one centroid. A dummy holds P3 on vcc and
-N4f and N4l on vss, which LVS drops. From the top, a unit holds:
+The sensing row holds, from the left, ties, a dummy, the first half of the
+fast-only replica units, ties, the inverters and the replica units of the
+trip reference in the order S0 S1 R1 S2 S3 R2, ties, R3 S4 S5 R4 S6 S7,
+ties, the second half of the fast-only units, a dummy, ties and the
+decoupling capacitor of pbias. Every unit has the same pitch (6.155 um as
+drawn) and the same orientation, and a replica unit draws P2, P3, N4f, N4l,
+N5f and N5l exactly where an inverter draws them. Each group (the inverters,
+the four full replica units and the fast-only units) has as many units left
+of the middle ties as right of them, at mirrored places within its half, so
+all three share one centroid. A dummy holds P3 on vcc and N4f and N4l on
+vss, which LVS drops.
+
+The fast-only units are the replica units of the schematic that have no
+N4l, taken in index order, so their count follows the schematic. The first
+half stands at the left end and the second half at the right end, and the
+script fails on an odd count. A fast-only unit is drawn with the replica
+unit's layout without N4l, N5l and the pull-up of the low-power foot, whose
+places stay empty. Its P2 takes enfb in place of tapf. From the top, a unit
+holds:
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +58,8 @@ N4f and N4l on vss, which LVS drops. From the top, a unit holds:
    * - N5
      - N5f and N5l, gates below, sources to the vss rail above them
    * - Pull-ups
-     - In a replica unit only, the pull-ups of its two feet, in their own
-       n-well under the enable buses
+     - In a replica unit only, the pull-ups of its feet (two, or one in a
+       fast-only unit), in their own n-well under the enable buses
 
 The divider stands at the left end: N_div, then r_bot, r_mid and r_top,
 hanging from just under the stripe. tapl joins the heads of r_top and
@@ -55,11 +67,22 @@ r_mid and enters its line from below, and tapf joins the feet of r_mid
 and r_bot and rises 12 um between r_mid and r_top to its line. The right
 end holds the replica's head (P_head), the pbias preset (N_pre) and the
 feet's pull-up supply (P_pu), and the risers of rdb, fenf, fenl, vss and
-vcc.
+vcc. The decoupling capacitor (C_pbias, a PMOS of 4 by 4 um) stands left of
+them under the stripe's end, in its own n-well, between the vcc and vss
+shields of its column and the end column. Its gate rises on metal1 across
+the stripe to a metal2 island on the pbias line, and its source, drain and
+well tie rise on metal2 to the vcc sheet, so only vcc and the stripe lie
+beside it.
+
+Every boundary between two units, and between a unit and a dummy or the
+capacitor, carries an n-well tie in the P band and in the pull-up band and a
+substrate tie in the N4 band, on the shield lines. Without them the row
+breaks the kit's latch-up rule of 20 um to the nearest tie (LU.a, LU.b),
+which the ties columns alone no longer meet at this pitch.
 
 The controller and the trip reference's enables share one logic row over
-the sensing row, pmos below and nmos above, each column a pmos under the
-nmos that shares its gate. The sixteen bit-line clamps stand above it, the
+the sensing row, starting over S0, pmos below and nmos above, each column a
+pmos under the nmos that shares its gate. The sixteen bit-line clamps stand above it, the
 even ones left of the odd ones.
 
 Wiring
@@ -73,8 +96,12 @@ in an inverter) on metal1 from P3 and P6 down to N4l's drain and N4f's
 drain. Between neighbouring units a vcc line on metal1 runs down to the
 stripe and a vss line on metal1 and metal2 runs from under it to the vss
 rail, which keeps each unit's lines off its neighbours'. bn runs on metal3
-0.35 um above the pull-up band, fenf and fenl on metal3 below the footers,
-1 um apart.
+0.35 um above the P band, rep 1.6 um above bn and enfb 0.8 um above rep,
+all on metal3, and fenf and fenl on metal3 below the footers, 1 um apart.
+In a fast-only unit the gate line runs on metal1 from N4f's gate up to an
+island on the tapf line and stops there. P2's gate leaves on metal1 under
+the device, 0.75 um to the left, and rises on metal2 to the enfb line,
+which one metal4 riser joins to enfb's track in the logic row.
 
 In the logic row every gate and output meets the channel between the pmos
 and the nmos. An output steps out of its device before it takes its via,
@@ -113,7 +140,8 @@ Where pbias runs
 ----------------
 
 pbias runs on one metal3 line of a stripe between the P band and the N4
-band, from the first inverter to the preset. The stripe holds seven metal3
+band, from the first fast-only unit to the preset. tapf runs from the
+divider to the last fast-only unit and tapl to the last replica unit. The stripe holds seven metal3
 lines at a 0.5 um pitch, from the bottom vcc, tapl, vcc, tapf, vcc, pbias
 and vcc, under a vcc sheet on metal4 and over a vcc sheet on metal2, and
 each of pbias, tapf and tapl is closed by vcc at both ends. The guard is a
@@ -121,7 +149,8 @@ shield. The lines that cross the stripe (each unit's gate line and drain
 line, and N_pre's drain) cross it on metal1 at right angles under the
 metal2 sheet, so no net crosses pbias without vcc between them. pbias
 leaves its line only to P3's gates above the stripe and, through metal2
-islands in the sheet, to each replica unit's drain line and to N_pre.
+islands in the sheet, to each replica unit's drain line, to N_pre and to
+C_pbias's gate.
 Nothing that switches runs beside pbias on any layer outside the P3s.
 
 Sizes
@@ -141,7 +170,8 @@ which the figures below are taken.
 Results
 -------
 
-From ``signoff run signoff/ameread_core.toml`` on commit 467bfa5:
+From ``signoff run signoff/ameread_core.toml`` on commit 717ea2c, with the
+core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -156,74 +186,129 @@ From ``signoff run signoff/ameread_core.toml`` on commit 467bfa5:
    * - Planted fault (tests/cases/faults/core_drain_jog.patch)
      - caught by LVS (each sn shorted to its so)
    * - Area
-     - 4,462 um2 (4,855 um2 landed)
+     - 9,905 um2
    * - Wiring capacitance, extracted
-     - 379 fF in all (441 fF landed)
-   * - core_trip, low-power trip, extracted, five corners
-     - 276.5 to 280.1 mV (80 to 320 mV)
-   * - core_trip, fast trip, extracted, five corners
-     - 139.6 to 143.0 mV
+     - 695 fF in all
+
+The drawing before the fast-only units (commit 8b62b52) measures 5,446 um2
+and fails the kit's DRC in ``signoff run signoff/ameread_core.toml --only
+drc,lvs`` on M1.d (the dummies' P3 contacts) and on LU.a and LU.b (the
+latch-up distance to a tie). Commit 717ea2c passes both by the ties at
+every unit boundary and by metal1 straps on the dummies' P3 contacts. The
+area grows mostly with the row, which is 188.8 um long and 52.3 um high.
+
+core_trip on the extracted core, from the same command on commit 717ea2c
+and from ``--only spec`` on commit 8b62b52, in mV (the low-power trip must
+lie within 80 to 320 mV):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Fast, 8b62b52
+     - Fast, 717ea2c
+     - Low-power, 8b62b52
+     - Low-power, 717ea2c
+   * - tt
+     - 139.4
+     - 139.8
+     - 276.4
+     - 276.3
+   * - ss_cold
+     - 139.2
+     - 139.3
+     - 276.0
+     - 276.0
+   * - ff_hot
+     - 135.2
+     - 136.8
+     - 276.7
+     - 272.9
+   * - sf_cold
+     - 141.4
+     - 141.4
+     - 277.0
+     - 277.0
+   * - fs_hot
+     - 131.8
+     - 133.5
+     - 275.0
+     - 274.8
 
 The capacitance tables compare ``signoff extract signoff/ameread_core.toml``
-on the landed core (commit 165e21b) with the same command on commit
-467bfa5, summing the extraction's capacitors. Coupling into pbias and the
-taps, in fF:
+on commit 8b62b52 with the same command on commit 717ea2c, summing the
+extraction's capacitors. They hold wiring capacitance only. The gate
+capacitance of C_pbias and of every other device is in the device models.
+Coupling into pbias and the taps, in fF:
 
 .. list-table::
    :header-rows: 1
    :widths: 52 24 24
 
    * - Coupling
-     - Landed
-     - Commit 467bfa5
+     - Commit 8b62b52
+     - Commit 717ea2c
    * - pbias to bn
-     - 2.61
-     - 0.14
-   * - pbias to fenf, fenl
-     - 1.07, 0.27
-     - 0.00, 0.00
-   * - pbias to rdb
-     - 0.87
-     - 0.01
+     - 0.25
+     - 0.25
    * - pbias to the eight inverters' mid nodes
-     - 0.97
-     - 0.07
+     - 0.09
+     - 0.09
    * - pbias to so0 to so7
-     - 0.30
-     - 0.24
+     - 0.29
+     - 0.29
    * - pbias to sn0 to sn7
-     - 0.15
-     - 0.18
+     - 0.11
+     - 0.12
+   * - pbias to the controller's other lines
+     - 0.03
+     - 0.03
    * - pbias to every net that switches in a read
-     - 4.12
-     - 0.64
+     - 0.76
+     - 0.76
+   * - pbias to fenf, fenl
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - pbias to rdb, rep
+     - 0.01, 0.05
+     - 0.04, 0.23
+   * - pbias to enfb
+     - 0.00
+     - 0.42
+   * - pbias to the replica units' mid nodes, feet
+     - 0.07, 0.33
+     - 0.27, 1.30
    * - pbias to the nets that switch only with RD or MS
-     - 8.91
-     - 0.45
+     - 0.47
+     - 2.28
    * - tapf to every net that switches in a read
-     - 3.23
+     - 0.03
      - 0.04
    * - tapf to the nets that switch only with RD or MS
-     - 11.26
-     - 0.45
+     - 0.48
+     - 1.72
    * - tapl to every net that switches in a read
-     - 2.59
-     - 0.21
+     - 0.14
+     - 0.14
    * - tapl to the nets that switch only with RD or MS
-     - 7.05
+     - 0.65
      - 0.65
    * - pbias, tapf, tapl in all
-     - 33.0, 27.2, 24.3
-     - 40.0, 29.7, 35.1
+     - 52.4, 34.6, 39.8
+     - 121.7, 82.5, 57.9
 
-The nets that switch only with RD or MS are rd, rdb, ms, msb, fenf, fenl,
-the enables' inner nodes, the divider's foot and the replica units' feet
-and mid nodes. What remains of pbias's coupling to the nets of a read is
-inside each inverter: P3's gate contact beside its own drain and source and
-beside P2's gate, 0.06 fF an inverter, and 0.14 fF to bn beside the P3s.
-The stripe cannot reach it, so the aim of 0.3 fF is not met. The feet and
-mid nodes of the replica units couple to pbias and the taps through the
-replica devices' own terminals.
+The nets that switch in a read are bn, so0 to so7, sn0 to sn7, the
+inverters' mid nodes and the controller's 45 nets other than vcc and vss
+(its ports, the bit lines among them, and its inner nodes). The nets that
+switch only with RD or MS are rd, rdb, ms, msb, fenf, fenl, the enables'
+inner nodes (enfb among them), the divider's foot, rep, the feet's pull-up
+supply and the replica units' feet and mid nodes. The fast-only units add
+nothing to pbias's coupling to the nets of a read. What they add to its
+coupling to the nets of RD and MS lies in their own devices: P3r's source
+and N4fr's source beside their gates and drains, and P2r's gate (enfb)
+beside P3r, about 0.035 fF a unit. pbias's wiring to vcc grows from 45 to
+100 fF with the longer stripe.
 
 Total capacitance of each line that switches, to ground and to every other
 net, in fF:
@@ -233,53 +318,60 @@ net, in fF:
    :widths: 52 24 24
 
    * - Net
-     - Landed
-     - Commit 467bfa5
+     - Commit 8b62b52
+     - Commit 717ea2c
    * - bn
-     - 15.5
-     - 17.6
+     - 18.7
+     - 18.9
    * - cbar, abar
-     - 9.5, 6.0
+     - 9.8, 8.9
      - 9.8, 8.9
    * - csel, cselb
-     - 5.3, 6.0
+     - 8.3, 10.8
      - 8.3, 10.8
    * - Clamp gate lines
-     - 3.9, 3.8
+     - 6.2, 6.0
      - 6.2, 6.0
    * - n2gate0, n2gate1
-     - 2.2, 2.1
+     - 3.5, 4.4
      - 3.5, 4.4
    * - p1gate0, p1gate1
-     - 2.3, 2.6
+     - 5.0, 4.3
      - 5.0, 4.3
    * - The controller's 45 nets other than vcc and vss, summed
-     - 84.1
-     - 110.0
+     - 111.1
+     - 111.4
    * - Each so
-     - 3.1 to 4.8
-     - 1.4
+     - 1.6
+     - 1.6
    * - Each sn
-     - 5.7 to 6.6
-     - 4.8
+     - 4.7
+     - 4.7
    * - Each bit line at its clamp
-     - 0.53 to 0.67
      - 0.22 to 0.26
-   * - fenf, fenl (switch only with RD and MS)
-     - 19.6, 20.4
-     - 18.1, 18.2
+     - 0.22 to 0.26
    * - sn to its own so, largest
-     - 0.96
-     - 0.26
-   * - sn to any other so, largest
      - 0.24
+     - 0.24
+   * - sn to any other so, largest
      - 0.00
+     - 0.00
+   * - rd, rdb (switch only with RD)
+     - 12.9, 9.8
+     - 15.6, 12.0
+   * - fenf, fenl (switch only with RD and MS)
+     - 20.9, 21.1
+     - 36.8, 28.2
+   * - enfb (switches only with RD and MS)
+     - 4.8
+     - 34.3
+   * - rep, feet's pull-up supply (switch only with RD)
+     - 7.0, 19.7
+     - 27.0, 38.2
 
-The controller's lines carry more wire than in the landed core, which
-folded the controller into two rows ordered by a search, so the aim of no
-more wire on the lines that switch in every read is not met line by line.
-The outputs and sense nodes carry less, and the charge of a read is lower.
-From ``signoff sim signoff/ameread.toml current_lp --corner tt`` on the
-extracted core of commit 467bfa5, current_lp is 2.908 uA and 857.9 fC a
-read, against 2.92 uA and 861 fC for the landed core. The other benches were
-not run on this drawing.
+The lines of a read are unchanged. enfb now drives twelve P2 gates along
+the row, and fenf twelve more footers and pull-ups, from the enables' gates
+of the schematic, whose edges after RD rises were not simulated on this
+drawing. No bench of signoff/ameread.toml was run on it. From ``signoff sim
+signoff/ameread.toml current_lp --corner tt`` on the extracted core of
+commit 467bfa5, current_lp was 2.908 uA and 857.9 fC a read.

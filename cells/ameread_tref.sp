@@ -8,7 +8,7 @@ xp_enfb1 enfb rd vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xp_enfb2 enfb ms vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xn_enfb1 enfb rd enfs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic
 xn_enfb2 enfs ms vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic
-xp_enf enf enfb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ also the eight fast footers, static while RD is high
+xp_enf enf enfb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ also every fast footer and the fast feet's pull-ups, static while RD is high
 xn_enf enf enfb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 xp_enlb1 enlb rd vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 xp_enlb2 enlb msb vcc vcc sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
@@ -27,7 +27,7 @@ xn_div foot rd vss vss sg13_lv_nmos w=16u l=0.13u ng=1 $ wide so its resistance 
 * replica supply and pbias preset
 xp_head rep rdb vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 $ cuts the diodes off while rd is low
 xn_pre pbias rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds pbias low so it settles from below
-xc_pbias vcc pbias vcc vcc sg13_lv_pmos w=4u l=4u ng=1
+xc_pbias vcc pbias vcc vcc sg13_lv_pmos w=2u l=4u ng=1 $ decouples the outputs' kick; a larger one slows pbias after a mode change
 
 * disabled branch feet held at vcc while rd is high
 * A floating foot charged through its n4 from pbias, a load as large as the replica's own current
@@ -82,6 +82,8 @@ xn4lr4 pbias tapl footl4 vss sg13_lv_nmos w=0.24u l=12.8u ng=1 $ as n4l
 xn5lr4 footl4 enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as n5l
 
 * fast-only replica units, cut off outside fast mode
+* They give the fast replica four times its current, so pbias still settles in
+* the two clock periods after RD rises with xc_pbias on it.
 xp2r5 mid5 enfb rep vcc sg13_lv_pmos w=0.5u l=0.13u ng=1
 xp3r5 pbias pbias mid5 vcc sg13_lv_pmos w=0.2u l=2u ng=1
 xn4fr5 pbias tapf footf5 vss sg13_lv_nmos w=3u l=1u ng=1

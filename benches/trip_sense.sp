@@ -7,7 +7,7 @@ ameread trip point in force while a byte is sensed
 .include cells/ameread_sense.sp
 * reltol of 2e-3 moved no figure by more than 0.5 mV against 1e-3 at ss_cold and
 * cut the transients' iterations by 30%
-.option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11 reltol=2e-3
+.option method=gear klu noinit rshunt=1e15 vntol=1e-5 abstol=1e-11 reltol=1e-3
 
 * supplies, VCG through 1 kohm
 vvcc vcc 0 {vdd}

@@ -20,8 +20,8 @@ xn_enl enl enlb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 * tap divider
 * The divider is cut at its foot, so the taps rest at vcg in standby and the replica pulls pbias down hard until they settle.
 xr_top vcg tapl vss rhigh w=1e-6 l=27.2e-6 $ sets the low-power tap
-xr_mid tapl tapf vss rhigh w=1e-6 l=11.8e-6 $ sets the gap
-xr_bot tapf foot vss rhigh w=1e-6 l=11.5e-6 $ sets the fast tap
+xr_mid tapl tapf vss rhigh w=1e-6 l=12.3e-6 $ sets the gap
+xr_bot tapf foot vss rhigh w=1e-6 l=11e-6 $ sets the fast tap
 xn_div foot rd vss vss sg13_lv_nmos w=16u l=0.13u ng=1 $ wide so its resistance barely moves the taps
 
 * replica supply and pbias preset

@@ -741,6 +741,10 @@ proc logic_row {columns tracks x0 y0 supplies {reach {}} {lower_ties 1}} {
             set left [expr {$left + 0.8}]
             continue
         }
+        if {$column eq "gap"} {
+            set left [expr {$left + 1.71}]
+            continue
+        }
         set h 0
         foreach path $column form {up down} band {0 1} {
             if {$path eq ""} continue
@@ -836,6 +840,13 @@ proc logic_row {columns tracks x0 y0 supplies {reach {}} {lower_ties 1}} {
         }
         set from [tcl::mathfunc::min {*}$xs]
         set to [tcl::mathfunc::max {*}$xs]
+
+        # a track of one column keeps the metal3 minimum area
+        if {$to - $from < 0.6} {
+            set centre [expr {($from + $to) / 2}]
+            set from [expr {$centre - 0.3}]
+            set to [expr {$centre + 0.3}]
+        }
         lappend spans [list $net $ty $from $to]
         wire metal3 $from $ty $to $ty
         dict set result pin $net [list metal3 [expr {($from + $to) / 2}] $ty]
@@ -870,45 +881,59 @@ proc logic_row {columns tracks x0 y0 supplies {reach {}} {lower_ties 1}} {
     if {[lindex $supplies 0] eq "vcc"} {
         rect nwell [expr {$x0 - 0.3}] [expr {$y0 - 0.5}] [expr {$left + 0.3}] [expr {$y_lower - 0.06}]
     }
+    if {[lindex $supplies 1] eq "vcc"} {
+        rect nwell [expr {$x0 - 0.3}] [expr {$y_upper + 0.06}] [expr {$left + 0.3}] [expr {$y_top + 0.5}]
+    }
     return $result
 }
 
-# Charge controller and the trip reference's enables in one row over the
-# sensing row, pmos below and nmos above, with the sixteen bit-line clamps
-# above them.
-set logic {
+# The controller and the trip reference's enables fold into two rows over
+# the middle of the sensing row, back to back on their pmos: the lower row
+# holds nmos under pmos and the upper row pmos under nmos, so the two share
+# the vcc rail and one n-well. Each gate stands next to its loads, bn's
+# driver and the even clamp gates in the lower row beside the sensing row,
+# and the four-input stacks of the upper row stand over those of the lower
+# row, so the inputs they share meet on short risers. A gap is an empty
+# column that keeps the stacks in line.
+set lower_logic {
     ties
-    {xctrl/xpl xctrl/xnl} {xctrl/xplb xctrl/xnlb} {xctrl/xpa xctrl/xna}
-    {xctrl/xpd1 xctrl/xnd1} {xctrl/xpd2 xctrl/xnd2} {xctrl/xpd3 xctrl/xnd3} {xctrl/xpd4 xctrl/xnd4}
+    {xctrl/xnl xctrl/xpl} {xctrl/xnlb xctrl/xplb} {xctrl/xna xctrl/xpa} {xctrl/xnb xctrl/xpb}
+    {xctrl/xne1 xctrl/xpe1} {xctrl/xne2 xctrl/xpe2}
+    {xctrl/xnd1 xctrl/xpd1} {xctrl/xnd2 xctrl/xpd2} {xctrl/xnd3 xctrl/xpd3} {xctrl/xnd4 xctrl/xpd4}
+    {xctrl/xn2a xctrl/xp1a} {xctrl/xnz1 xctrl/xpz1} {xctrl/xnz2 xctrl/xpz2}
+    {xctrl/xnc xctrl/xpc} {xctrl/xncb xctrl/xpcb}
     ties
-    {xctrl/xp1a xctrl/xn2a} {xctrl/xpz1 xctrl/xnz1} {xctrl/xpz2 xctrl/xnz2} {xctrl/xpc xctrl/xnc}
-    {xctrl/xpy1 xctrl/xny1} {xctrl/xpy2 xctrl/xny2} {xctrl/xp1b xctrl/xn2b}
+    {xtref/xn_rdb xtref/xp_rdb} {xtref/xn_msb xtref/xp_msb}
+    {xtref/xn_enfb1 xtref/xp_enfb1} {xtref/xn_enfb2 xtref/xp_enfb2} {xtref/xn_enf xtref/xp_enf}
+    {xtref/xn_enlb1 xtref/xp_enlb1} {xtref/xn_enlb2 xtref/xp_enlb2} {xtref/xn_enl xtref/xp_enl}
     ties
+}
+set upper_logic {
+    ties
+    gap gap gap gap
+    {xctrl/xpo1 xctrl/xno1} {xctrl/xpo2 xctrl/xno2}
     {xctrl/xpq1 xctrl/xnq1} {xctrl/xpq2 xctrl/xnq2} {xctrl/xpq3 xctrl/xnq3} {xctrl/xpq4 xctrl/xnq4}
-    {xctrl/xpb xctrl/xnb} {xctrl/xpe1 xctrl/xne1} {xctrl/xpe2 xctrl/xne2}
-    ties
-    {xctrl/xpo1 xctrl/xno1} {xctrl/xpo2 xctrl/xno2} {xctrl/xpcb xctrl/xncb} {xctrl/xpcs xctrl/xncs}
-    {xtref/xp_rdb xtref/xn_rdb} {xtref/xp_msb xtref/xn_msb}
-    ties
-    {xtref/xp_enfb1 xtref/xn_enfb1} {xtref/xp_enfb2 xtref/xn_enfb2} {xtref/xp_enf xtref/xn_enf}
-    {xtref/xp_enlb1 xtref/xn_enlb1} {xtref/xp_enlb2 xtref/xn_enlb2} {xtref/xp_enl xtref/xn_enl}
+    {xctrl/xp1b xctrl/xn2b} {xctrl/xpy1 xctrl/xny1} {xctrl/xpy2 xctrl/xny2}
+    {xctrl/xpcs xctrl/xncs}
     ties
 }
 
-# Tracks from the bottom. The five long lines that switch in every read
-# keep a short or empty track between them.
-set logic_tracks {
+# Tracks from the bottom. Lines that switch in every read and run side by
+# side take tracks that are not adjacent where they can.
+set lower_tracks {
     {rd}
-    {lenb xctrl/p1gate0 xctrl/p1gate1 xctrl/n3odd xtref/enfb}
-    {xctrl/abar xctrl/n3even ms}
-    {xctrl/n2gate0 xctrl/n2gate1 xtref/msb}
-    {bn xtref/rdb}
-    {}
-    {xctrl/cbar xtref/enlb}
-    {}
+    {bn xctrl/n2gate0 xtref/enfb}
+    {xctrl/abar xctrl/cbar ms xtref/enlb}
+    {lenb xtref/msb}
     {cselb fenf}
-    {}
-    {csel fenl}
+    {xctrl/n3even xtref/rdb}
+    {xctrl/p1gate0 fenl}
+}
+set upper_tracks {
+    {xctrl/n3odd xctrl/p1gate1 cselb}
+    {xctrl/abar xctrl/cbar}
+    {bn xctrl/n2gate1}
+    {csel}
 }
 set track_pitch 0.8
 set stack_nodes {
@@ -919,47 +944,119 @@ set clamps [lmap letter {ties a c e g i k m o ties b d f h j l n p ties} {
     expr {$letter eq "ties" ? "ties" : [list xctrl/xn3$letter ""]}
 }]
 
+# Both rows start at one x, which centres the controller's part of the lower
+# row over the middle ties of the sensing row.
+set middle [expr {[column_x r3] - $ties_width / 2}]
+set controller_columns [lrange $lower_logic 0 [lsearch -start 1 $lower_logic ties]]
+set controller_width [expr {[llength [lsearch -all -not $controller_columns ties]] * 1.71 + 0.8 * [llength [lsearch -all $controller_columns ties]]}]
+set x_logic [expr {$middle - $controller_width / 2}]
 set y_logic [expr {max($y(enfb) + 0.6, [lindex [dict get $head active] 1] + 0.5)}]
-set control [logic_row $logic $logic_tracks [column_x 0] $y_logic {vcc vss} \
-    [dict create rd $x_rd xtref/rdb $x_rdb fenf $x_fenf fenl $x_fenl]]
+set reach [dict create rd $x_rd xtref/rdb $x_rdb fenf $x_fenf fenl $x_fenl]
+set lower [logic_row $lower_logic $lower_tracks $x_logic $y_logic {vss vcc} $reach]
+set upper [logic_row $upper_logic $upper_tracks $x_logic [dict get $lower y_top] {vcc vss} $reach]
+set logic_rows [list $lower $upper]
 
-# the even clamps stand left of the odd ones, over the gates that drive them
-set risers [dict create xctrl/n3even [lindex [dict get $control span xctrl/n3even] 1] xctrl/n3odd [lindex [dict get $control span xctrl/n3odd] 0]]
-set bank [logic_row $clamps {{xctrl/n3even xctrl/n3odd}} [expr {([dict get $risers xctrl/n3even] + [dict get $risers xctrl/n3odd]) / 2 - 14.1}] \
-    [dict get $control y_top] {vss vss} $risers 0]
-
-# risers on metal4
-proc riser {x y1 y2} {
-    via via3 $x $y1 0
-    via via3 $x $y2 0
-    wire metal4 $x $y1 $x $y2
+proc row_of {net} {
+    foreach row $::logic_rows {
+        if {[dict exists $row span $net]} {
+            return $row
+        }
+    }
+    fail "net $net has no track"
 }
 proc track {row net} {
     lindex [dict get $row span $net] 2
 }
-foreach net {xctrl/n3even xctrl/n3odd} {
-    riser [dict get $risers $net] [track $control $net] [track $bank $net]
+
+# Risers on metal4, each kept clear of the others. One that starts on the
+# vcc sheet takes no via there.
+set risers_drawn {}
+proc riser {net x y1 y2 {from_sheet 0}} {
+    foreach other $::risers_drawn {
+        lassign $other other_net other_x low high
+        if {$net ne $other_net && abs($x - $other_x) < 0.45 && min($y1, $y2) < $high + 0.3 && $low < max($y1, $y2) + 0.3} {
+            fail "risers of $net and $other_net meet at x $x"
+        }
+    }
+    lappend ::risers_drawn [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    if {!$from_sheet} {
+        via via3 $x $y1 0
+    }
+    via via3 $x $y2 0
+    wire metal4 $x $y1 $x $y2
 }
-lassign [dict get $control span bn] from to
-riser [expr {($from + $to) / 2}] $y(bn) [track $control bn]
+
+# A net of both rows rises between its two tracks in the middle of the
+# stretch they share.
+dict for {net span} [dict get $upper pin] {
+    if {![dict exists $lower pin $net]} continue
+    foreach row $logic_rows {
+        if {![dict exists $row span $net]} {
+            fail "net $net of both rows lacks a track in one"
+        }
+    }
+    lassign [dict get $lower span $net] low_from low_to low_y
+    lassign [dict get $upper span $net] high_from high_to high_y
+    set from [expr {max($low_from, $high_from)}]
+    set to [expr {min($low_to, $high_to)}]
+    if {$from > $to} {
+        fail "the tracks of $net in the two rows do not overlap"
+    }
+    riser $net [expr {($from + $to) / 2}] $low_y $high_y
+}
+
+# The even clamps stand left of the odd ones over the gates that drive
+# them. n3even rises from the left end of its track and n3odd from the
+# right end of its own, which keeps the two risers apart.
+set clamp_risers [dict create \
+    xctrl/n3even [lindex [dict get [row_of xctrl/n3even] span xctrl/n3even] 0] \
+    xctrl/n3odd [lindex [dict get [row_of xctrl/n3odd] span xctrl/n3odd] 1]]
+set bank [logic_row $clamps {{xctrl/n3even xctrl/n3odd}} \
+    [expr {([dict get $clamp_risers xctrl/n3even] + [dict get $clamp_risers xctrl/n3odd]) / 2 - 14.1}] \
+    [dict get $upper y_top] {vss vss} $clamp_risers 0]
+foreach net {xctrl/n3even xctrl/n3odd} {
+    riser $net [dict get $clamp_risers $net] [track [row_of $net] $net] [track $bank $net]
+}
+
+# bn, rd, rdb, the enables and the divider's gate down to the sensing row
+lassign [dict get $lower span bn] from to
+riser bn [expr {($from + $to) / 2}] $y(bn) [track $lower bn]
 lassign [dict get $div G] gx gy
 stack via2 via3 $gx $gy
 square metal2 $gx $gy
-riser $x_rd $gy [track $control rd]
-riser $x_rdb ${supply.G.y} [track $control xtref/rdb]
-riser $x_fenf $y(fenf) [track $control fenf]
-riser $x_fenl $y(fenl) [track $control fenl]
-lassign [dict get $control span xtref/enfb] from to
-riser [expr {($from + $to) / 2}] $y(enfb) [track $control xtref/enfb]
-foreach x [concat $x_vss $x_vcc [lmap {column x} $columns {if {$column ne "ties"} continue; expr {$x + $ties_width / 2}}]] \
-        low [concat $y(vss) $y(vccb) [lrepeat [llength [lsearch -all $row ties]] $sheet_top]] rail [concat [dict get $control y_top] [lrepeat [llength [lsearch -all $row ties]] $y_logic] $y_logic] {
-    stack via1 via3 $x $rail
-    wire metal4 $x $low $x $rail
+riser rd $x_rd $gy [track [row_of rd] rd]
+riser xtref/rdb $x_rdb ${supply.G.y} [track [row_of xtref/rdb] xtref/rdb]
+riser fenf $x_fenf $y(fenf) [track [row_of fenf] fenf]
+riser fenl $x_fenl $y(fenl) [track [row_of fenl] fenl]
+lassign [dict get [row_of xtref/enfb] span xtref/enfb] from to
+riser xtref/enfb [expr {($from + $to) / 2}] $y(enfb) [track [row_of xtref/enfb] xtref/enfb]
+
+# Supplies. vss reaches the lower row's bottom rail and the upper row's top
+# rail from the right end, and vcc the shared rail from the right end and
+# from the sheet over every ties column of the sensing row.
+set vcc_rail [dict get $lower y_top]
+set vss_rails [list $y_logic [dict get $upper y_top]]
+foreach rail $vss_rails {
+    stack via1 via3 $x_vss $rail
+}
+riser vss $x_vss $y(vss) [dict get $upper y_top]
+stack via1 via3 $x_vcc $vcc_rail
+riser vcc $x_vcc $y(vccb) $vcc_rail
+foreach {column x} $columns {
+    if {$column ne "ties"} continue
+    set x [expr {$x + $ties_width / 2}]
+    stack via1 via3 $x $vcc_rail
+    riser vcc $x $sheet_top $vcc_rail 1
 }
 
 # ports
 foreach net {a b c cs len sl0 sl1 lenb csel cselb rd ms} {
-    pin $net {*}[dict get $control pin $net]
+    foreach row $logic_rows {
+        if {[dict exists $row pin $net]} {
+            pin $net {*}[dict get $row pin $net]
+            break
+        }
+    }
 }
 foreach index [lsearch -all [lrepeat 16 bl] bl] {
     pin bl$index {*}[dict get $bank pin bl$index]

@@ -922,12 +922,11 @@ set upper_logic {
 # side take tracks that are not adjacent where they can.
 set lower_tracks {
     {rd}
-    {bn xctrl/n2gate0 xtref/enfb}
-    {xctrl/abar xctrl/cbar ms xtref/enlb}
-    {lenb xtref/msb}
-    {cselb fenf}
-    {xctrl/n3even xtref/rdb}
-    {xctrl/p1gate0 fenl}
+    {bn xctrl/n2gate0 xtref/enfb xtref/enlb}
+    {lenb xctrl/cbar ms fenf}
+    {xctrl/abar xtref/msb fenl}
+    {cselb xtref/rdb}
+    {xctrl/n3even xctrl/p1gate0}
 }
 set upper_tracks {
     {xctrl/n3odd xctrl/p1gate1 cselb}

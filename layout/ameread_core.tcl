@@ -897,8 +897,8 @@ proc logic_row {columns tracks x0 y0 supplies {reach {}} {lower_ties 1}} {
 # column that keeps the stacks in line.
 set lower_logic {
     ties
-    {xctrl/xnl xctrl/xpl} {xctrl/xnlb xctrl/xplb} {xctrl/xna xctrl/xpa} {xctrl/xnb xctrl/xpb}
-    {xctrl/xne1 xctrl/xpe1} {xctrl/xne2 xctrl/xpe2}
+    {xctrl/xnl xctrl/xpl} {xctrl/xnlb xctrl/xplb} {xctrl/xna xctrl/xpa}
+    {xctrl/xne1 xctrl/xpe1} {xctrl/xne2 xctrl/xpe2} {xctrl/xnb xctrl/xpb}
     {xctrl/xnd1 xctrl/xpd1} {xctrl/xnd2 xctrl/xpd2} {xctrl/xnd3 xctrl/xpd3} {xctrl/xnd4 xctrl/xpd4}
     {xctrl/xn2a xctrl/xp1a} {xctrl/xnz1 xctrl/xpz1} {xctrl/xnz2 xctrl/xpz2}
     {xctrl/xnc xctrl/xpc} {xctrl/xncb xctrl/xpcb}
@@ -985,7 +985,7 @@ proc riser {net x y1 y2 {from_sheet 0}} {
     wire metal4 $x $y1 $x $y2
 }
 
-# A net of both rows rises between its two tracks in the middle of the
+# A net of both rows rises between its two tracks at the left end of the
 # stretch they share.
 dict for {net span} [dict get $upper pin] {
     if {![dict exists $lower pin $net]} continue
@@ -1001,7 +1001,7 @@ dict for {net span} [dict get $upper pin] {
     if {$from > $to} {
         fail "the tracks of $net in the two rows do not overlap"
     }
-    riser $net [expr {($from + $to) / 2}] $low_y $high_y
+    riser $net $from $low_y $high_y
 }
 
 # The even clamps stand left of the odd ones over the gates that drive

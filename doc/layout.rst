@@ -16,7 +16,7 @@ simulates the core's extraction in place of its schematic.
 .. image:: ameread_core.png
 
 The picture is written by layout/render.py (``make picture``) from the GDS
-of commit 717ea2c.
+of commit c598c89.
 
 Floorplan and matching
 ----------------------
@@ -80,16 +80,46 @@ substrate tie in the N4 band, on the shield lines. Without them the row
 breaks the kit's latch-up rule of 20 um to the nearest tie (LU.a, LU.b),
 which the ties columns alone no longer meet at this pitch.
 
-The controller and the trip reference's enables share one logic row over
-the sensing row, starting over S0, pmos below and nmos above, each column a
-pmos under the nmos that shares its gate. The sixteen bit-line clamps stand above it, the
-even ones left of the odd ones.
+The controller and the trip reference's enables stand in two logic rows
+over the middle of the sensing row, back to back on their pmos. The lower
+row holds each column's nmos under its pmos and the upper row each pmos
+under its nmos, so the two rows share the vcc rail and one n-well. A column
+pairs a pmos and an nmos that share their gate, except the source-line
+drivers, where xp1a stands with xn2a and xp1b with xn2b. The controller's
+part of the lower row is centred over the middle ties of the sensing row,
+and the upper row starts at the same x. The columns are stated, from the
+left:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Row
+     - Columns
+   * - Lower
+     - ties, the drivers of len, lenb and abar, the even clamp gate (xne1,
+       xne2), bn's driver, the p1gate0 stack (xnd1 to xnd4), xn2a with
+       xp1a, the n2gate0 gate (xnz1, xnz2), the drivers of cbar and cselb,
+       ties, the trip reference's enables (rdb, msb, enfb, enf, enlb, enl),
+       ties
+   * - Upper
+     - ties, four empty columns, the odd clamp gate (xno1, xno2), the
+       p1gate1 stack (xnq1 to xnq4), xp1b with xn2b, the n2gate1 gate
+       (xny1, xny2), csel's driver, ties
+
+The empty columns hold each stack of the upper row over its counterpart in
+the lower row (xnq1 over xnd1). abar, bn and cbar, which enter both stacks, therefore change rows on short
+risers. bn's driver stands in the lower row beside the sensing row, between
+the even clamp gate and the p1gate0 stack, which are two of its four loads
+in the controller. The sixteen bit-line clamps stand above the upper row,
+the even ones left of the odd ones, centred between the risers of their
+gate lines.
 
 Wiring
 ------
 
 Wires are drawn from stated points: the terminals of the generated devices,
-the lines of the stripe and the tracks of the logic row. Each unit takes its
+the lines of the stripe and the tracks of the logic rows. Each unit takes its
 gate line (sn in an inverter) on metal1 straight down from P2's gate to
 N4f's gate and on metal2 to the middle of N4l's gate, and its drain line (so
 in an inverter) on metal1 from P3 and P6 down to N4l's drain and N4f's
@@ -101,40 +131,73 @@ all on metal3, and fenf and fenl on metal3 below the footers, 1 um apart.
 In a fast-only unit the gate line runs on metal1 from N4f's gate up to an
 island on the tapf line and stops there. P2's gate leaves on metal1 under
 the device, 0.75 um to the left, and rises on metal2 to the enfb line,
-which one metal4 riser joins to enfb's track in the logic row.
+which one metal4 riser joins to enfb's track in the lower logic row.
 
-In the logic row every gate and output meets the channel between the pmos
-and the nmos. An output steps out of its device before it takes its via,
-clear of the gate's contact, and rises on metal2 to its metal3 track. The
-tracks are stated, from the bottom, at a 0.8 um pitch:
+In each logic row every gate and output meets the channel between the two
+bands. An output steps out of its device before it takes its via, clear of
+the gate's contact, and runs on metal2 to its metal3 track. The tracks are
+stated, from the bottom of each row, at a 0.8 um pitch:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 88
+   :widths: 12 12 76
 
-   * - Track
+   * - Row
+     - Track
      - Nets
-   * - 0
+   * - Lower
+     - 0
      - rd
-   * - 1
-     - lenb, p1gate0, p1gate1, n3odd, enfb
-   * - 2
-     - abar, n3even, ms
-   * - 3
-     - n2gate0, n2gate1, msb
-   * - 4
-     - bn, rdb
-   * - 6
-     - cbar, enlb
-   * - 8
-     - cselb, fenf
-   * - 10
-     - csel, fenl
+   * - Lower
+     - 1
+     - bn, n2gate0, enfb, enlb
+   * - Lower
+     - 2
+     - lenb, cbar, ms, fenf
+   * - Lower
+     - 3
+     - abar, msb, fenl
+   * - Lower
+     - 4
+     - cselb, rdb
+   * - Lower
+     - 5
+     - n3even, p1gate0
+   * - Upper
+     - 0
+     - n3odd, p1gate1, cselb
+   * - Upper
+     - 1
+     - abar, cbar
+   * - Upper
+     - 2
+     - bn, n2gate1
+   * - Upper
+     - 3
+     - csel
 
-A net within one column (a, b, c, cs, len, sl0, sl1) takes no track. The
-script fails if two nets of one track meet or two pins meet on metal2. A
-stack node is a metal1 strap over the nmos. Risers between the rows and to
-the sensing row are on metal4.
+The clamps' row has one track, n3even on the left and n3odd on the right.
+A net within one column (a, b, c, cs, len, sl0, sl1) takes no track. A
+track that serves a single column is drawn 0.6 um long to meet the metal3
+minimum area. The script fails if two nets of one track meet or two pins
+meet on metal2. A stack node is a metal1 strap between the nmos and their
+rail. p1gate0, p1gate1 and the clamp gate lines take the track next to the
+pmos of their row, which hold most of their pins. The controller shares
+the lower row's tracks with the enables, so the lower row needs six tracks
+and the upper row four.
+
+Risers are on metal4. abar, bn, cbar and cselb, which have pins in both
+rows, rise from their lower track to their upper track at the left end of
+the stretch the two tracks share, and the script fails if the two do not
+overlap. n3even rises to the clamps from the left end of its track and
+n3odd from the right end of its own. bn drops to its sensing-row line from
+the middle of its lower track and enfb to its own from the middle of its
+track. rd rises to the lower row from the divider's gate at the left end,
+and rdb, fenf and fenl from the right end. vcc reaches the shared rail
+from the metal4 sheet over each ties column of the sensing row and from
+the right end, and vss reaches the outer rails from the right end. The
+script fails if two risers of different nets come within 0.45 um of each
+other where their lengths overlap.
 
 Where pbias runs
 ----------------
@@ -170,8 +233,8 @@ which the figures below are taken.
 Results
 -------
 
-From ``signoff run signoff/ameread_core.toml`` on commit 717ea2c, with the
-core extracted:
+From ``signoff run signoff/ameread_core.toml -j 2`` on commit c598c89,
+with the core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -186,18 +249,20 @@ core extracted:
    * - Planted fault (tests/cases/faults/core_drain_jog.patch)
      - caught by LVS (each sn shorted to its so)
    * - Area
-     - 9,905 um2
+     - 10,630 um2
    * - Wiring capacitance, extracted
-     - 695 fF in all
+     - 683 fF in all
 
 The drawing before the fast-only units (commit 8b62b52) measures 5,446 um2
 and fails the kit's DRC in ``signoff run signoff/ameread_core.toml --only
 drc,lvs`` on M1.d (the dummies' P3 contacts) and on LU.a and LU.b (the
 latch-up distance to a tie). Commit 717ea2c passes both by the ties at
 every unit boundary and by metal1 straps on the dummies' P3 contacts. The
-area grows mostly with the row, which is 188.8 um long and 52.3 um high.
+area grows mostly with the row, which is 188.8 um long. The two logic rows
+raise the core from 52.3 um (9,905 um2 on commit af3ae1f, with one logic
+row) to 56.1 um.
 
-core_trip on the extracted core, from the same command on commit 717ea2c
+core_trip on the extracted core, from the same command on commit c598c89
 and from ``--only spec`` on commit 8b62b52, in mV (the low-power trip must
 lie within 80 to 320 mV):
 
@@ -207,9 +272,9 @@ lie within 80 to 320 mV):
 
    * - Corner
      - Fast, 8b62b52
-     - Fast, 717ea2c
+     - Fast, c598c89
      - Low-power, 8b62b52
-     - Low-power, 717ea2c
+     - Low-power, c598c89
    * - tt
      - 139.4
      - 139.8
@@ -236,19 +301,21 @@ lie within 80 to 320 mV):
      - 275.0
      - 274.8
 
+The figures of commit 717ea2c, before the fold, are the same to 0.1 mV.
+
 The capacitance tables compare ``signoff extract signoff/ameread_core.toml``
-on commit 8b62b52 with the same command on commit 717ea2c, summing the
-extraction's capacitors. They hold wiring capacitance only. The gate
-capacitance of C_pbias and of every other device is in the device models.
-Coupling into pbias and the taps, in fF:
+on commit af3ae1f, with one logic row, and on commit c598c89, with the
+folded rows, summing the extraction's capacitors. They hold wiring
+capacitance only. The gate capacitance of C_pbias and of every other device
+is in the device models. Coupling into pbias and the taps, in fF:
 
 .. list-table::
    :header-rows: 1
    :widths: 52 24 24
 
    * - Coupling
-     - Commit 8b62b52
-     - Commit 717ea2c
+     - Commit af3ae1f
+     - Commit c598c89
    * - pbias to bn
      - 0.25
      - 0.25
@@ -259,11 +326,11 @@ Coupling into pbias and the taps, in fF:
      - 0.29
      - 0.29
    * - pbias to sn0 to sn7
-     - 0.11
+     - 0.12
      - 0.12
    * - pbias to the controller's other lines
      - 0.03
-     - 0.03
+     - 0.02
    * - pbias to every net that switches in a read
      - 0.76
      - 0.76
@@ -271,22 +338,22 @@ Coupling into pbias and the taps, in fF:
      - 0.00, 0.00
      - 0.00, 0.00
    * - pbias to rdb, rep
-     - 0.01, 0.05
-     - 0.04, 0.23
+     - 0.03, 0.23
+     - 0.03, 0.23
    * - pbias to enfb
-     - 0.00
+     - 0.42
      - 0.42
    * - pbias to the replica units' mid nodes, feet
-     - 0.07, 0.33
+     - 0.27, 1.30
      - 0.27, 1.30
    * - pbias to the nets that switch only with RD or MS
-     - 0.47
-     - 2.28
+     - 2.26
+     - 2.26
    * - tapf to every net that switches in a read
-     - 0.03
+     - 0.04
      - 0.04
    * - tapf to the nets that switch only with RD or MS
-     - 0.48
+     - 1.72
      - 1.72
    * - tapl to every net that switches in a read
      - 0.14
@@ -295,20 +362,20 @@ Coupling into pbias and the taps, in fF:
      - 0.65
      - 0.65
    * - pbias, tapf, tapl in all
-     - 52.4, 34.6, 39.8
-     - 121.7, 82.5, 57.9
+     - 120.7, 82.5, 57.9
+     - 120.7, 82.5, 57.9
 
 The nets that switch in a read are bn, so0 to so7, sn0 to sn7, the
 inverters' mid nodes and the controller's 45 nets other than vcc and vss
 (its ports, the bit lines among them, and its inner nodes). The nets that
 switch only with RD or MS are rd, rdb, ms, msb, fenf, fenl, the enables'
 inner nodes (enfb among them), the divider's foot, rep, the feet's pull-up
-supply and the replica units' feet and mid nodes. The fast-only units add
-nothing to pbias's coupling to the nets of a read. What they add to its
-coupling to the nets of RD and MS lies in their own devices: P3r's source
-and N4fr's source beside their gates and drains, and P2r's gate (enfb)
-beside P3r, about 0.035 fF a unit. pbias's wiring to vcc grows from 45 to
-100 fF with the longer stripe.
+supply and the replica units' feet and mid nodes. The fold leaves pbias
+and the taps as they were. The fast-only units add nothing to pbias's
+coupling to the nets of a read. What they add to its coupling to the nets
+of RD and MS lies in their own devices: P3r's source and N4fr's source
+beside their gates and drains, and P2r's gate (enfb) beside P3r, about
+0.035 fF a unit.
 
 Total capacitance of each line that switches, to ground and to every other
 net, in fF:
@@ -318,29 +385,32 @@ net, in fF:
    :widths: 52 24 24
 
    * - Net
-     - Commit 8b62b52
-     - Commit 717ea2c
+     - Commit af3ae1f
+     - Commit c598c89
    * - bn
-     - 18.7
      - 18.9
+     - 15.1
    * - cbar, abar
      - 9.8, 8.9
-     - 9.8, 8.9
+     - 7.2, 5.7
    * - csel, cselb
      - 8.3, 10.8
-     - 8.3, 10.8
-   * - Clamp gate lines
+     - 4.3, 7.7
+   * - Clamp gate lines (n3even, n3odd)
      - 6.2, 6.0
-     - 6.2, 6.0
+     - 5.4, 4.7
    * - n2gate0, n2gate1
      - 3.5, 4.4
-     - 3.5, 4.4
+     - 2.7, 2.1
    * - p1gate0, p1gate1
      - 5.0, 4.3
-     - 5.0, 4.3
+     - 3.5, 3.1
+   * - len, lenb
+     - 1.6, 2.8
+     - 1.1, 1.9
    * - The controller's 45 nets other than vcc and vss, summed
-     - 111.1
      - 111.4
+     - 81.3
    * - Each so
      - 1.6
      - 1.6
@@ -357,21 +427,23 @@ net, in fF:
      - 0.00
      - 0.00
    * - rd, rdb (switch only with RD)
-     - 12.9, 9.8
      - 15.6, 12.0
+     - 13.5, 14.3
    * - fenf, fenl (switch only with RD and MS)
-     - 20.9, 21.1
      - 36.8, 28.2
+     - 38.2, 31.8
    * - enfb (switches only with RD and MS)
-     - 4.8
      - 34.3
+     - 33.6
    * - rep, feet's pull-up supply (switch only with RD)
-     - 7.0, 19.7
      - 27.0, 38.2
+     - 27.0, 38.2
+   * - Wiring capacitance in all
+     - 694
+     - 683
 
-The lines of a read are unchanged. enfb now drives twelve P2 gates along
-the row, and fenf twelve more footers and pull-ups, from the enables' gates
-of the schematic, whose edges after RD rises were not simulated on this
-drawing. No bench of signoff/ameread.toml was run on it. From ``signoff sim
-signoff/ameread.toml current_lp --corner tt`` on the extracted core of
-commit 467bfa5, current_lp was 2.908 uA and 857.9 fC a read.
+The fold takes 30 fF off the controller's nets, and every line of the
+controller that switches in a read carries less wire than in the single
+row. rdb, fenf and fenl grow by 1 to 4 fF, since their long tracks to the
+right end now run next to other tracks of the lower row. The lines of the
+sensing row are unchanged.

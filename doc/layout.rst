@@ -447,3 +447,10 @@ controller that switches in a read carries less wire than in the single
 row. rdb, fenf and fenl grow by 1 to 4 fF, since their long tracks to the
 right end now run next to other tracks of the lower row. The lines of the
 sensing row are unchanged.
+
+From ``signoff sim signoff/ameread.toml current_fast --corner tt``, with the
+core extracted and the mux, the latch and the word-line driver as
+schematics, the fast read draws 11.67 uA (860 fC a read) on commit c598c89
+against 12.36 uA (911 fC a read) on commit af3ae1f, so it now meets its
+limit. current_fast was run at tt only, and no other bench of
+signoff/ameread.toml was run on this drawing.

@@ -352,3 +352,116 @@ The trip rows held at the five corners with 30 samples (low-power high end
 313.9 mV at ff_hot, gap at least 115.0 mV), and so did the first-read rows at
 ss_cold and sf_cold (first-read gap 110.1 mV at ss_cold). The change went to a
 reviewer, whose findings are rows E1 to E6 of the design review.
+
+pbias during the read
+---------------------
+
+The trip rows once measured the trip with pbias at rest, and the first-read
+rows with pbias as B began to fall. The trip_sense bench reads the trip in
+force: it follows pbias from B falling until the byte's first output falls
+through mid-rail, in a read after a pause with RD high and in the read one
+period later, in both modes, and reads the trip at the highest and at the
+lowest pbias of that window from probe inverters. On the drawn core as first
+landed (commit 165e21b, nominal at each corner) pbias rose 34 to 67 mV in
+fast mode and 52 to 73 mV in low-power mode. With 30 samples the fast trip
+in force fell to 57.3 mV at sf_cold, 65.1 mV at ss_cold and 78.5 mV at tt
+(3-sigma low end), and the two settings came within -10.8 to 54.5 mV of each
+other.
+
+Two causes were found. The first was the drawing: BN coupled 2.6 fF into
+pbias and the taps took 3.2 and 2.6 fF from the lines of a read. The core is
+now drawn by a script that states the layout, with pbias and both taps in a
+VCC-shielded stripe (drawn core page), and pbias's coupling to the lines of a
+read fell from 4.12 to 0.76 fF. The second cause is the inverter itself. At
+rest SO and P3's source both sit at VCC, so P3 is at zero drain voltage in
+its linear region and its whole channel couples SO to pbias. When the sense
+node rises, the gate-drain capacitance of N4f and N4l pushes SO above VCC,
+and P3 then inverts further from the SO side. A deck of one inverter at
+sf_cold with pbias held by a source and SN ramped from 0 to 0.33 V in 2 ns
+gave SO 191 mV over VCC, 118 mV with N4f's gate grounded and 93 mV with
+N4l's gate grounded. With the shielded stripe alone pbias still moved 16 to
+23 mV, and the low-power trip, which moves 1.8 to 2.2 mV per mV of pbias,
+fell by up to 50 mV, so the settings stood 78 to 108 mV apart without
+mismatch (trip_sense without samples, commit b457a55).
+
+Attempts, each with trip_sense and trip_first without samples at the five
+corners on the extracted core unless stated:
+
+* P3 of 0.2 by 2 um in place of 0.5 by 0.7 um, for the low-power mismatch
+  (next note). It raised the coupling, since a long P3 holds more inversion
+  charge: pbias moved 21 to 38 mV, and with the extra wire of the stripe the
+  first read's gap fell to 88.6 mV at ss_cold.
+* A capacitor from pbias to VCC, as an ideal element in the bench. With
+  100 fF pbias moved 10 to 20 mV and with 200 fF 6 to 14 mV, and the gaps
+  reached 116 to 129 mV. But pbias settles from below on the fast replica's
+  few nA, and the first read's gap at ss_cold fell to 84 mV (100 fF) and
+  74 mV (200 fF), 83 and 94 mV even with three and five more clock periods
+  of wait (200 fF).
+* Each replica unit's N4f as four devices with the fast tap lowered by
+  nVt ln 4 (schematic with 35 fF standing in for the wire). Each P3r then
+  still carries one unit's current, so pbias settled no faster, and the fast
+  trip drifted 20 mV over the corners. Dropped.
+* The fast footer above N4f, so that SN no longer reaches SO through the
+  disabled branch (schematic). The low-power rise fell only from 74 to
+  66 mV, because N4l's own coupling remains. Dropped.
+* Twelve fast-only replica units beside the four full ones and a PMOS of
+  2 by 4 um from pbias to VCC. The fast replica carries four times its
+  current, so pbias settles after RD rises as before while the capacitor and
+  the stripe's 100 fF to VCC hold it in the read. This is the design now,
+  with the fast tap 6 mV lower for the gaps (next note).
+
+The fast-only units carry no low-power branch, take their supply from the
+replica's head and their foot pull-ups from the same RD-gated supply as the
+full units, so standby is unchanged (90.7 nA at ff_hot, ``signoff sim
+signoff/ameread.toml standby --corner ff_hot`` on commit 6cc1808). A
+capacitor of 4 by 4 um held pbias better but left the read after a change to
+low-power mode 100.0 mV from its fast read at ss_cold, because at that corner
+pbias must fall to the low-power level and the capacitor slows it.
+
+Low-power trip's high end
+-------------------------
+
+With 30 samples the low-power trip's 3-sigma high end stood at 313.9 mV
+(trip_lp), 313.5 mV (trip_change_lp) and 309.3 mV (trip_first_lp) at ff_hot
+against 320 mV, with a sigma twice the fast trip's. Each device's mismatch
+parameters were moved by one sigma in turn in the trip bench (schematic,
+commit 165e21b) and the effects added in quadrature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Contributor
+     - Low-power sigma, ff_hot
+     - Low-power sigma, tt
+   * - Total
+     - 9.99 mV
+     - 8.48 mV
+   * - Inverter's P3
+     - 8.37 mV
+     - 6.94 mV
+   * - Replica's P3, four units
+     - 4.14 mV
+     - 3.45 mV
+   * - Inverter's N4l
+     - 2.50 mV
+     - 2.38 mV
+   * - Divider resistors, top, middle, bottom
+     - 1.45, 1.15, 1.14 mV
+     - 1.47, 1.15, 1.13 mV
+   * - Replica's N4l
+     - 1.28 mV
+     - 1.20 mV
+
+In low-power mode one millivolt of P3's threshold moves the trip by 2.2 mV at
+ff_hot, because N4l at the low-power tap has far less transconductance per
+unit current than P3. A narrower and longer P3 works in stronger inversion,
+where its threshold moves its current less. Of the sizes tried at the same
+or slightly more gate area, 0.2 by 2 um gave the lowest sigma (6.47 mV at
+ff_hot against 9.94 mV) for the least loss in the first read, and P3 and P3r
+now have that size. A larger gate cut the sigma further (5.82 mV at 1 by
+1.4 um) but slowed pbias at the first read (gap 103 mV on the schematic).
+
+The fast tap was then lowered by 6 mV (r_bot 11.0 um and r_mid 12.3 um in
+place of 11.5 and 11.8 um), which leaves the low-power tap where it was and
+widens every gap between the settings.

@@ -483,3 +483,63 @@ decks with sizes of its own where the description gave none.
      - Fixed in the documents: plan row 3 above, the design notes and the
        drawn core page.
      - none
+
+Review of the drawn core
+------------------------
+
+The drawn core was cloned, built and run as CI runs it, then read through
+its netlists, its extraction and waveforms with pbias, SN, SO, BL and SL
+saved. Every row then judged was met, and the findings below are what the
+rows did not see. This page keeps those answered with the trip reference and
+the core's drawing; the others (the DOUT port, CI's time, the runner's error
+messages, the README and the style of routine comments) are answered with
+the work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - When B falls, BN couples about 2.6 fF into pbias, and pbias stays
+       41 to 59 mV high until the byte decides. The trip in force falls by
+       as much: with 30 samples and a settled start the fast trip reaches
+       57.3 mV at sf_cold and 65.1 mV at ss_cold. The trip bench holds B
+       low and trip_first read pbias as B began to fall, so neither saw it.
+     - Breaks trip_fast and trip_gap in force
+     - Fixed. pbias and both taps run in a VCC-shielded stripe, the
+       inverters' own coupling through P3 is held by a 2 by 4 um PMOS from
+       pbias to VCC, and twelve fast-only replica units let pbias still
+       settle in the two clock periods after RD rises (design notes, pbias
+       during the read). trip_first reads pbias where A falls.
+     - trip_sense bench at every corner, 30 samples: rows trip_sense_* on
+       the trip at the highest and lowest pbias from B falling until the
+       first output falls through mid-rail, in fast and low-power mode,
+       from a settled start and back to back, and pbias_quiet, at most
+       15 mV. The rows failed on the landed core at tt, ss_cold and sf_cold
+       (fast low end) and at every corner (gaps, pbias_quiet).
+   * - V2
+     - The low-power trip's 3-sigma high end is 313.9 mV at ff_hot against
+       320 mV, and with 30 samples its standard error is about 4 mV.
+     - Eats the margin of trip_lp
+     - Fixed. P3 and P3r are 0.2 by 2 um, which cuts the low-power sigma
+       from about 10 to 6.5 mV, and the fast tap is 6 mV lower so the gaps
+       hold (design notes, Low-power trip's high end).
+     - trip, trip_first and trip_sense at every corner with 30 samples,
+       and ``make trip-mismatch``, the trip bench with 200 samples at
+       ff_hot and fs_hot, run outside CI
+   * - V8
+     - The layout script ordered devices by a seeded search and routed in
+       channels with its own router, beside a size table of its own. No
+       line said where pbias ran, which is how BN came to couple into it.
+     - Hides V1
+     - Fixed. layout/ameread_core.tcl states where each device stands and
+       each wire's path, takes every size from the schematic, and draws
+       pbias and the taps in a shielded stripe (drawn core page).
+     - ameread_core.toml: DRC, LVS and the planted layout fault. Coupling
+       from pbias to the lines of a read is 0.76 fF against 4.12 fF
+       (extraction)

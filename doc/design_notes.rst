@@ -465,3 +465,64 @@ now have that size. A larger gate cut the sigma further (5.82 mV at 1 by
 The fast tap was then lowered by 6 mV (r_bot 11.0 um and r_mid 12.3 um in
 place of 11.5 and 11.8 um), which leaves the low-power tap where it was and
 widens every gap between the settings.
+
+pbias's largest rise and fall from rest, from B falling until the byte's
+first output falls through mid-rail, in mV, from ``signoff sim
+signoff/ameread.toml trip_sense --corner NAME --samples 0`` with the core
+extracted, on commit 0bc6d2e (the core as first landed, before) and on
+commit 1824f0a (after):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Fast, before
+     - Fast, after
+     - Low-power, before
+     - Low-power, after
+   * - tt
+     - +50.3 / -0.9
+     - +4.0 / -3.4
+     - +62.1 / -3.1
+     - +9.9 / -2.9
+   * - ss_cold
+     - +55.8 / -2.6
+     - +3.9 / -0.8
+     - +60.7 / -2.2
+     - +7.5 / -1.4
+   * - ff_hot
+     - +41.0 / -17.6
+     - +1.9 / -11.4
+     - +59.6 / -3.9
+     - +12.1 / -4.3
+   * - sf_cold
+     - +66.6 / -4.3
+     - +5.0 / -1.3
+     - +73.4 / -0.1
+     - +9.5 / -2.1
+   * - fs_hot
+     - +34.5 / -13.2
+     - +2.1 / -8.5
+     - +52.0 / -3.6
+     - +10.4 / -3.9
+
+Each entry is the larger of the settled read and the read one period later.
+The fall at the hot corners is the outputs' own swing through the P3 gates
+as they approach mid-rail in fast mode. With 30 samples on commit 1824f0a
+every trip_sense row is met at the five corners: the fast trip in force
+lies within 116.2 to 151.9 mV and the low-power trip within 237.9 to
+299.8 mV at their 3-sigma ends, and the settings stand at least 105.1 mV
+apart (ff_hot).
+
+Once the first output has fallen, the outputs keep pulling pbias down until
+A rises, which raises the trip of any bit still deciding. In the settled
+low-power read the bench follows pbias to A rising and reads the trip at its
+lowest, then compares it with the final level of the latest sense node.
+Without mismatch that trip is 278.7 to 281.0 mV over the five corners, the
+last output falls 32.9 to 58.4 ns after A falls, and the latest sense node
+ends 148.0 to 165.0 mV above the trip (ss_cold the least). Over the 30
+samples at each corner the smallest margin is 108.6 mV and every output has
+fallen before A rises. On the core as first landed the margin fell to
+84.8 mV, and at ss_cold one sample still had an output above mid-rail when A
+rose.

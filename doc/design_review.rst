@@ -543,3 +543,67 @@ the work that follows.
      - ameread_core.toml: DRC, LVS and the planted layout fault. Coupling
        from pbias to the lines of a read is 0.76 fF against 4.12 fF
        (extraction)
+
+Review of the trip reference change
+-----------------------------------
+
+The fast-only replica units, the capacitor on pbias and the new P3 went to a
+reviewer who had only the specification and a description of the change,
+and who ran decks of the reference with sizes of its own where the
+description gave none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - In standby at ff_hot with pbias grounded, a fast-only unit whose foot
+       pull-up is on VCC conducts 1.12 uA through N4f into pbias, 9.7 uA for
+       twelve units.
+     - Breaks standby_leakage
+     - Wrong for the circuit as drawn. The fast-only units take their supply
+       from the replica's RD-gated head, and their foot pull-ups from the
+       same RD-gated supply as the full units, which the description did not
+       say.
+     - standby bench at ff_hot, 90.7 nA
+   * - F2
+     - After a change from fast to low-power mode at ss_cold, pbias first
+       steps the wrong way and is still 16 mV high when B falls, so the
+       low-power trip of that read is about 258 mV against 276 mV settled.
+     - Risk to trip_change_gap
+     - Measured and accepted. The capacitor was halved to 2 by 4 um, since
+       the 4 by 4 um one left this gap at 100.0 mV. pbias is 15.7 mV high as
+       A falls in that read
+       (trip 258.4 mV) and the gap after a change is 105.1 mV at ss_cold,
+       against 120.9 mV before. Cutting the disabled units off at the
+       drain of P3r, so that their switching does not reach pbias, is the
+       next step if more margin is needed.
+     - trip_first bench, row trip_change_gap
+   * - F3
+     - The low-power replica now also charges the capacitor, so the first
+       low-power read after RD rises trips about 10 mV high at ss_cold.
+     - Doubt on trip_first_lp
+     - Measured: pbias is 8.7 mV low as A falls (trip 286.0 mV against
+       276.0 mV settled), and with 30 samples trip_first_lp's 3-sigma high
+       end is 299.2 mV at ss_cold, under 320 mV.
+     - trip_first bench, 30 samples
+   * - F4
+     - Four times the fast replica current does not fully pay for the
+       capacitor at ss_cold: the first fast read trips 5 mV higher than
+       before the change.
+     - Minor
+     - Stated. pbias is 45.6 mV low as A falls in the first fast read at
+       ss_cold (trip 176.1 mV) and the first reads' gap is 109.9 mV, against
+       110.1 mV on the core as first landed.
+     - trip_first bench, row trip_first_gap
+   * - F5
+     - The description called the new P3 a quarter of the old W/L. It is a
+       seventh (0.1 against 0.71).
+     - Minor
+     - Fixed in the documents.
+     -

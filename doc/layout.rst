@@ -262,6 +262,18 @@ area grows mostly with the row, which is 188.8 um long. The two logic rows
 raise the core from 52.3 um (9,905 um2 on commit af3ae1f, with one logic
 row) to 56.1 um.
 
+Against the core as first landed (commit 165e21b, 4,855 um2, drawn by a
+script that searched its placement and routed its own channels), the core
+is 2.2 times the area. Most of it is the twelve fast-only replica units and
+their ties (about 74 um of row) and the ties at every unit boundary that
+the latch-up rules need. From ``signoff extract
+signoff/ameread_core.toml`` on the two commits, summed as in the tables
+below, pbias's coupling to the lines that switch in a read fell from
+4.12 fF (2.61 fF of it from bn) to 0.76 fF (0.25 fF), tapf's from 3.23 to
+0.04 fF and tapl's from 2.59 to 0.14 fF. pbias's own wire rose from 33.0 to
+about 121 fF, most of it to the vcc of its shield, which holds pbias in a
+read together with C_pbias.
+
 core_trip on the extracted core, from the same command on commit c598c89
 and from ``--only spec`` on commit 8b62b52, in mV (the low-power trip must
 lie within 80 to 320 mV):

@@ -54,8 +54,10 @@ Order of events
 
 Every order below must hold at every corner. The read bench measures the
 first four on every read, and a bench run fails when a crossing is missing.
-The trip_first bench measures the last from the first reads' trip points,
-read from probe inverters biased at the pbias that the core has as B falls.
+The trip_first bench measures the fifth from the first reads' trip points,
+read from probe inverters biased at the pbias that the core has as A falls,
+and the trip_sense bench the last, in a read after a pause and in the read
+one period later.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +89,23 @@ read from probe inverters biased at the pbias that the core has as B falls.
      - read_address_hold
      - none at ss_cold
    * - pbias settled after RD rises or MODE changes
-     - B low in the first read
+     - A low in the first read
      - trips within 80 to 320 mV with their 3-sigma spread, low-power trip
        at least 100 mV above the fast trip
      - trip_first_fast, trip_first_lp, trip_change_fast, trip_change_lp,
        trip_first_gap, trip_change_gap
-     - gaps of 111 mV (after RD) and 121 mV (after a change) at ss_cold
+     - gaps of 109.9 mV (after RD) and 105.1 mV (after a change) at ss_cold
+   * - pbias quiet in a read
+     - from B falling until the byte's first output falls through mid-rail
+     - within 15 mV of rest, trips in force within 80 to 320 mV with their
+       3-sigma spread and at least 100 mV apart
+     - pbias_quiet, trip_sense_*
+     - 12.1 mV at ff_hot, settings 105.1 mV apart at ff_hot
 
-The read bench figures are from `signoff sim` of the read bench at ss_cold,
-and the pbias figures from trip_first without mismatch at the five corners,
-all with the extracted core and the synthesised sequencer, on the commit that
-brought in the two-period wait. The sequencer's own testbench,
+The read bench figures are from `signoff sim` of the read bench at ss_cold
+with the extracted core and the synthesised sequencer, on the commit that
+brought in the two-period wait. The pbias figures are from trip_first without
+mismatch and trip_sense with 30 samples at the five corners, extracted core,
+commit 1824f0a. The sequencer's own testbench,
 tests/cases/seq_tb.sv, checks the same orders and the start rules on the RTL
 with timed stand-ins for the kit cells, and runs in `make check`.

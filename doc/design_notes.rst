@@ -526,3 +526,34 @@ samples at each corner the smallest margin is 108.6 mV and every output has
 fallen before A rises. On the core as first landed the margin fell to
 84.8 mV, and at ss_cold one sample still had an output above mid-rail when A
 rose.
+
+``make trip-mismatch`` runs the trip bench with 200 samples at ff_hot and
+fs_hot, outside CI. On commit 1824f0a, with the core extracted, every row it
+judges is met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure, 200 samples
+     - ff_hot
+     - fs_hot
+   * - Fast trip, 3-sigma ends
+     - 123.1 to 140.8 mV
+     - 119.5 to 137.7 mV
+   * - Low-power trip, 3-sigma ends
+     - 252.6 to 294.0 mV
+     - 253.8 to 296.4 mV
+   * - Low-power trip, highest sample
+     - 294.4 mV
+     - 297.1 mV
+   * - Gap, 3-sigma low end
+     - 122.4 mV
+     - 127.4 mV
+   * - Sigma, fast and low-power
+     - 2.96 and 6.89 mV
+     - 3.04 and 7.10 mV
+
+The low-power high end keeps 23.6 mV to the specification's 320 mV at
+fs_hot and 26.0 mV at ff_hot, where the 30 samples of the landed design left
+6.1 mV.

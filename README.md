@@ -20,12 +20,12 @@ The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power
 | ameread_ctrl | Phase buffers, the source-line driver P1 and clamp N2 of each byte, and one bit-line clamp N3 on each of the 16 bit lines |
 | ameread_mux | Transmission gate from bit line 2i or 2i+1 to sense node SN[i] |
 | ameread_sense | P2/P3/N4/N5 sensing inverter with a fast and a low-power pull-down, and an SO reset while B is high |
-| ameread_tref | VCG divider of rhigh resistors and the replica that sets pbias, the gate line of every P3 |
+| ameread_tref | VCG divider of rhigh resistors, the replica that sets pbias (the gate line of every P3) with twelve fast-only units that speed its settling, and pbias's decoupling capacitor |
 | ameread_latch | Static latch, transparent while A is low, with the DOUT buffer |
 | ameread_wldrv | Row decode, word-line driver and control-gate pass gate |
 | ameread_seq | Sequencer in SystemVerilog on sg13g2_stdcell: address capture, row predecode, phases A, B and C |
 
-The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv, and the levels ameread_core, ameread_path and ameread join them. The floating-gate cells and the 16 x 16 array are a bench model written by scripts/benchgen.tcl. ameread_core is drawn in Magic by layout/ameread_core.tcl from the kit's device generators, and every bench simulates its extraction (doc/layout.rst).
+The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv, and the levels ameread_core, ameread_path and ameread join them. The floating-gate cells and the 16 x 16 array are a bench model written by scripts/benchgen.tcl. ameread_core is drawn in Magic by layout/ameread_core.tcl from the kit's device generators. The script states where each device stands and the path of each wire, takes every size from the schematic, and runs pbias and the taps in a VCC-shielded stripe. Every bench simulates the core's extraction (doc/layout.rst).
 
 ## Results
 

@@ -362,7 +362,8 @@ force: it follows pbias from B falling until the byte's first output falls
 through mid-rail, in a read after a pause with RD high and in the read one
 period later, in both modes, and reads the trip at the highest and at the
 lowest pbias of that window from probe inverters. On the drawn core as first
-landed (commit 165e21b, nominal at each corner) pbias rose 34 to 67 mV in
+landed (commit 0bc6d2e, whose core is that of commit 165e21b, nominal at each
+corner) pbias rose 34 to 67 mV in
 fast mode and 52 to 73 mV in low-power mode. With 30 samples the fast trip
 in force fell to 57.3 mV at sf_cold, 65.1 mV at ss_cold and 78.5 mV at tt
 (3-sigma low end), and the two settings came within -10.8 to 54.5 mV of each
@@ -390,8 +391,9 @@ corners on the extracted core unless stated:
 * P3 of 0.2 by 2 um in place of 0.5 by 0.7 um, for the low-power mismatch
   (next note). It raised the coupling, since a long P3 holds more inversion
   charge: pbias moved 21 to 38 mV, and with the extra wire of the stripe the
-  first read's gap fell to 88.6 mV at ss_cold.
-* A capacitor from pbias to VCC, as an ideal element in the bench. With
+  first read's gap fell to 88.6 mV at ss_cold (commit 8b62b52).
+* A capacitor from pbias to VCC, as an ideal element in the bench, on
+  commit 8b62b52. With
   100 fF pbias moved 10 to 20 mV and with 200 fF 6 to 14 mV, and the gaps
   reached 116 to 129 mV. But pbias settles from below on the fast replica's
   few nA, and the first read's gap at ss_cold fell to 84 mV (100 fF) and
@@ -413,7 +415,7 @@ corners on the extracted core unless stated:
 The fast-only units carry no low-power branch, take their supply from the
 replica's head and their foot pull-ups from the same RD-gated supply as the
 full units, so standby is unchanged (90.7 nA at ff_hot, ``signoff sim
-signoff/ameread.toml standby --corner ff_hot`` on commit 6cc1808). A
+signoff/ameread.toml standby --corner ff_hot`` on commit af3ae1f). A
 capacitor of 4 by 4 um held pbias better but left the read after a change to
 low-power mode 100.0 mV from its fast read at ss_cold, because at that corner
 pbias must fall to the low-power level and the capacitor slows it.

@@ -397,8 +397,9 @@ corners on the extracted core unless stated:
   100 fF pbias moved 10 to 20 mV and with 200 fF 6 to 14 mV, and the gaps
   reached 116 to 129 mV. But pbias settles from below on the fast replica's
   few nA, and the first read's gap at ss_cold fell to 84 mV (100 fF) and
-  74 mV (200 fF), 83 and 94 mV even with three and five more clock periods
-  of wait (200 fF).
+  74 mV (200 fF) with P3 at 0.5 by 0.7 um (commit b457a55), and with the new
+  P3 and 200 fF to 83 and 94 mV even with three and five more clock periods
+  of wait.
 * Each replica unit's N4f as four devices with the fast tap lowered by
   nVt ln 4 (schematic with 35 fF standing in for the wire). Each P3r then
   still carries one unit's current, so pbias settled no faster, and the fast

@@ -78,6 +78,10 @@ Benches
        and after a mode change
      - trip_first_fast, trip_first_lp, trip_change_fast, trip_change_lp with
        30 mismatch samples, and trip_first_gap, trip_change_gap
+   * - trip_sense
+     - Sensing inverters and trip reference in a read, with the muxes,
+       latches and bench cells of one byte
+     - trip_sense_* with 30 mismatch samples, and pbias_quiet
    * - access
      - Charge controller, column mux, latch and row driver, in the whole
        circuit (three all-'1' fast reads, the first one after RD rises)
@@ -91,12 +95,14 @@ the read bench.
 Results
 -------
 
-The fourth run, on commit 9269378, simulates the drawn core's extraction in
-every bench, after the change of the inverters' footers and of N4l and P6
-(design notes, Low-power read charge). It met all 17 items. It was run as
-``signoff run crossings/ameread_crossings.toml --only spec -j 6 --out
-build/crossings``, six runs at a time, and its spec check took 366 s of wall
-time. The worst figure of each row over the six crossings:
+The fifth run, on commit df9e05a, simulates the drawn core as now stated
+(pbias in its shielded stripe, P3 of 0.2 by 2 um, the fast-only replica
+units, pbias's capacitor and the fast tap 6 mV lower) and adds the
+trip_sense bench. It met all 28 items. It was run as ``signoff run
+crossings/ameread_crossings.toml --only spec -j 6 --out build/crossings``,
+and its spec check took 1,396 s of wall time, for part of which a run of
+``make trip-mismatch`` shared the machine. The worst figure of each row over
+the six crossings:
 
 .. list-table::
    :header-rows: 1
@@ -107,51 +113,71 @@ time. The worst figure of each row over the six crossings:
      - Crossing
    * - trip_fast, low end
      - 80 to 320 mV
-     - 127.4 mV
+     - 120.2 mV
      - fs_cold
    * - trip_lp, high end
      - 80 to 320 mV
-     - 310.6 mV
-     - ff_cold
+     - 296.5 mV
+     - res_wcs
    * - trip_gap, low end
      - at least 100 mV
-     - 118.0 mV
+     - 118.3 mV
      - sf_hot
    * - trip_spread_fast, sigma
      - at most 13.33 mV
-     - 4.42 mV
+     - 3.92 mV
      - fs_cold
    * - trip_spread_lp, sigma
      - at most 13.33 mV
-     - 9.04 mV
-     - ff_cold
+     - 7.06 mV
+     - ss_hot
    * - trip_first_fast, low end
      - 80 to 320 mV
-     - 127.1 mV
-     - fs_cold
+     - 122.5 mV
+     - ss_hot
    * - trip_first_lp, high end
      - 80 to 320 mV
-     - 306.7 mV
-     - ff_cold
+     - 292.2 mV
+     - ss_hot
    * - trip_change_fast, low end
      - 80 to 320 mV
-     - 130.1 mV
+     - 121.5 mV
      - fs_cold
    * - trip_change_lp, high end
      - 80 to 320 mV
-     - 309.6 mV
-     - ff_cold
+     - 292.9 mV
+     - ss_hot
    * - trip_first_gap
      - at least 100 mV
-     - 135.1 mV
-     - sf_hot
+     - 139.3 mV
+     - fs_cold
    * - trip_change_gap
      - at least 100 mV
-     - 135.1 mV
+     - 138.1 mV
      - sf_hot
+   * - trip_sense_fast_*, low end
+     - 80 to 320 mV
+     - 117.8 mV
+     - fs_cold
+   * - trip_sense_lp_*, high end
+     - 80 to 320 mV
+     - 298.9 mV
+     - ff_cold
+   * - trip_sense_gap_settled, low end
+     - at least 100 mV
+     - 107.2 mV
+     - sf_hot
+   * - trip_sense_gap_second, low end
+     - at least 100 mV
+     - 108.6 mV
+     - sf_hot
+   * - pbias_quiet
+     - at most 15 mV
+     - 10.9 mV
+     - ff_cold
    * - access_fast
      - at most 30 ns
-     - 5.57 ns
+     - 4.68 ns
      - ss_hot
    * - access_bits
      - 24 bits
@@ -174,17 +200,19 @@ time. The worst figure of each row over the six crossings:
      - 0
      - all six
 
-Every block works at every crossing. The tightest points are the low-power
-trip's high end at ff_cold, 310.6 mV against 320 mV, where the high supply and
-the cold die give the largest spread (sigma 9.04 mV), and the latch's gap at
-ff_cold, 1.42 ns against 1 ns, where the fast cells shorten the sequencer's
-delay chain. The first reads' 3-sigma ends lie within 4 mV of the settled
-trip's at every crossing: the cold crossings have fast nmos or a high supply, which give the
-replica more current than at ss_cold, where the corners of the limits keep the
-tightest first-read gap (110.1 mV).
+Every block works at every crossing. The tightest points are the gaps
+between the settings in force at sf_hot (107.2 mV settled, 108.6 mV back to
+back) and the latch's gap at ff_cold, 1.42 ns against 1 ns, where
+the fast cells shorten the sequencer's delay chain. The low-power trip's
+high end, the tightest point of the fourth run, now keeps at least 21 mV to
+320 mV at every crossing.
 
 Earlier runs
 ------------
+
+The fourth run, on commit 9269378, simulated the core as drawn before the
+stated layout, without the trip_sense bench, and met all 17 of its items.
+Its tightest point was the low-power trip's high end at ff_cold, 310.6 mV.
 
 The third run, on commit b403c0e, before the footer change, also met all 17
 items (25 minutes of wall time on two cores). Its tightest point was the

@@ -226,6 +226,66 @@ machine of its own. The longest run is read at ss_cold (358 s), and the
 longest bench under shared cores about 20 minutes of wall time, inside its
 45-minute limit. Stalls and other jobs on the machine come on top.
 
+CPU time of the CI run with trip_sense
+--------------------------------------
+
+The CI run of `.ci/run` on a clean clone of commit f0f0347, with the stated
+core, the fast-only replica units and the trip_sense bench, took 2,380 s of
+wall time on 8 cores with no other simulation on the machine, and 18,400 s
+of CPU in its spec check. That is over the 30-minute aim. The checkerboard
+is 8,950 s of it and trip_sense 3,150 s (155 runs of 17 to 35 s). Its six
+parts at each corner start at once, so the load rose to about 33 processes
+on the 8 cores. Cutting the checkerboard at its cost and bounding the
+parallel parts are the next steps for CI's time. Longest finished run of each
+bench (one part for the checkerboard and the low-supply bench) and the CPU
+of all its runs, from the runs' logs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Longest run (s)
+     - All runs (s)
+   * - read
+     - five
+     - 381 to 439
+     - 2,040
+   * - access
+     - five
+     - 106 to 125
+     - 562
+   * - current_fast, current_lp
+     - tt
+     - 318, 445
+     - 763
+   * - standby
+     - ff_hot
+     - 145
+     - 145
+   * - checkerboard, six parts
+     - five
+     - 339 to 388 a part
+     - 8,953
+   * - read_lp, two parts
+     - tt at 0.9 V
+     - 163 a part
+     - 641
+   * - trip, 31 runs
+     - five
+     - 3.9 to 5.2
+     - 486
+   * - trip_first, 31 runs
+     - five
+     - 11.6 to 15.1
+     - 1,633
+   * - trip_sense, 31 runs
+     - five
+     - 22.1 to 34.5
+     - 3,155
+
+The earlier CI run below is kept for comparison.
+
 CPU time of the CI run
 ----------------------
 

@@ -29,42 +29,48 @@ The blocks are hand-written SPICE in cells/, the sequencer is rtl/ameread_seq.sv
 
 ## Results
 
-The figures are from the CI run of `signoff run signoff/ameread.toml` on a clean clone of commit 2279a45, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). ameread_core (the sensing inverters, the trip reference and the charge controller) is simulated from its drawn layout's capacitance extraction in every bench; the muxes, latches, row drivers and the sequencer are schematic netlists. Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
+The figures are from the CI run of `.ci/run` (`signoff run signoff/ameread.toml`) on a clean clone of commit f0f0347, at the corners of the specification (tt; ss_cold, ss at 1.08 V and -25 C; ff_hot, ff at 1.32 V and 85 C; sf_cold, sf at 1.32 V and -25 C; fs_hot, fs at 1.08 V and 85 C). ameread_core (the sensing inverters, the trip reference and the charge controller) is simulated from its drawn layout's capacitance extraction in every bench; the muxes, latches, row drivers and the sequencer are schematic netlists. Worst is the worst corner's figure, and the trip rows take the 3-sigma end of 30 mismatch samples.
 
 | Row | Specification | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | read_tt, bits of 8 fast and 4 low-power reads | at least 96 | 96 | tt | 0 | met |
 | read, the same at every corner | at least 96 | 96 | all five | 0 | met |
-| access_fast, DOUT valid after A falls | at most 30 ns | 7.97 ns | ss_cold | 22.0 ns | met |
-| access_fast_stretch | at most 20 ns | 7.97 ns | ss_cold | 12.0 ns | met (stretch) |
-| current_fast, at 13.56 MHz | at most 12 uA | 11.26 uA (830 fC a read) | tt | 0.74 uA | met |
-| current_lp, at 3.39 MHz | at most 3 uA | 2.92 uA (861 fC a read) | tt | 0.08 uA | met |
-| standby_leakage | at most 200 nA | 87.2 nA | ff_hot | 113 nA | met |
+| access_fast, DOUT valid after A falls | at most 30 ns | 6.22 ns | ss_cold | 23.8 ns | met |
+| access_fast_stretch | at most 20 ns | 6.22 ns | ss_cold | 13.8 ns | met (stretch) |
+| current_fast, at 13.56 MHz | at most 12 uA | 11.46 uA (845 fC a read) | tt | 0.54 uA | met |
+| current_lp, at 3.39 MHz | at most 3 uA | 2.82 uA (832 fC a read) | tt | 0.18 uA | met |
+| standby_leakage | at most 200 nA | 90.7 nA | ff_hot | 109 nA | met |
 | checkerboard and its inverse | at least 512 | 512 | all five | 0 | met |
-| trip_fast | 80 to 320 mV | 127.6 to 157.0 mV | ss_cold | 47.6 mV | met |
-| trip_lp | 80 to 320 mV | 254.0 to 313.9 mV | ff_hot | 6.1 mV | met |
-| trip_gap, low end | at least 100 mV | 115.0 mV | ff_hot | 15.0 mV | met |
-| trip_spread_fast, sigma | at most 13.33 mV | 4.66 mV | ss_cold | 8.7 mV | met |
-| trip_spread_lp, sigma | at most 13.33 mV | 9.79 mV | ff_hot | 3.5 mV | met |
+| trip_fast | 80 to 320 mV | 118.7 to 148.0 mV | ss_cold | 38.7 mV | met |
+| trip_lp | 80 to 320 mV | 251.2 to 296.1 mV | fs_hot | 23.9 mV | met |
+| trip_gap, low end | at least 100 mV | 118.8 mV | ff_hot | 18.8 mV | met |
+| trip_spread_fast, sigma | at most 13.33 mV | 4.56 mV | ss_cold | 8.8 mV | met |
+| trip_spread_lp, sigma | at most 13.33 mV | 7.28 mV | fs_hot | 6.1 mV | met |
 | lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
 | model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
 
-The project adds its own rows on the read cycle (read bench) and on the first read after RD rises or the mode changes (trip_first bench):
+The project adds its own rows on the read cycle (read bench), on the first read after RD rises or the mode changes (trip_first bench) and on the trip in force while a byte is sensed (trip_sense bench, from B falling until the byte's first output falls through mid-rail):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| read_gap_bc_a, B and C low before A falls | at least 1 ns | 1.83 ns | sf_cold | met |
-| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.59 ns | sf_cold | met |
+| read_gap_bc_a, B and C low before A falls | at least 1 ns | 1.82 ns | sf_cold | met |
+| read_gap_latch_bc, latch closed before B or C rises | at least 1 ns | 1.58 ns | sf_cold | met |
 | read_gap_settle, WL, CG and column select at 90% before A falls | at least 2 ns | 32.4 ns | ss_cold | met |
 | read_address_hold, sequencer outputs moving while A is low | 0 | 0 | all five | met |
-| trip_first_fast, first fast read after RD rises, 3-sigma ends | 80 to 320 mV | 129.8 to 182.1 mV | fs_hot, ss_cold | met |
-| trip_first_gap, first reads after RD rises | at least 100 mV | 110.1 mV | ss_cold | met |
-| trip_change_fast, first fast read after a mode change, 3-sigma ends | 80 to 320 mV | 131.6 to 167.9 mV | fs_hot, ss_cold | met |
-| trip_change_gap, first reads after a mode change | at least 100 mV | 120.9 mV | ss_cold | met |
+| trip_first_fast, first fast read after RD rises, 3-sigma ends | 80 to 320 mV | 120.6 to 188.5 mV | fs_hot, ss_cold | met |
+| trip_first_lp, first low-power read after RD rises | 80 to 320 mV | 256.4 to 299.2 mV | ff_hot, ss_cold | met |
+| trip_first_gap, first reads after RD rises | at least 100 mV | 109.9 mV | ss_cold | met |
+| trip_change_fast, first fast read after a mode change | 80 to 320 mV | 120.6 to 165.4 mV | fs_hot, ss_cold | met |
+| trip_change_lp, first low-power read after a mode change | 80 to 320 mV | 240.8 to 293.2 mV | ss_cold, fs_hot | met |
+| trip_change_gap, first reads after a mode change | at least 100 mV | 105.1 mV | ss_cold | met |
+| trip_sense_fast_*, fast trip in force, four rows | 80 to 320 mV | 116.2 to 151.9 mV | ss_cold, sf_cold | met |
+| trip_sense_lp_*, low-power trip in force, four rows | 80 to 320 mV | 237.9 to 299.8 mV | ff_hot, fs_hot | met |
+| trip_sense_gap_settled, trip_sense_gap_second | at least 100 mV | 105.1 mV | ff_hot | met |
+| pbias_quiet, pbias from its rest while a byte is sensed | at most 15 mV | 12.1 mV | ff_hot | met |
 
-ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider, and 50.0 nA in standby at ff_hot. The planted circuit fault is caught by trip_change_gap. Every unbuilt part is listed with its reason in signoff/pending, and the run ends SIGNOFF OPEN on them alone. The CI run took 1,536 s of wall time on 8 cores, and its longest whole-circuit run 383 s of CPU (doc/simulation_cost.rst).
+ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. Its area is 10,630 um2. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider. In that CI run the read path's configuration ended SIGNOFF FAIL on its planted circuit fault alone: the fault of that commit changed a gate in the schematic, which the stated layout does not follow, so its runs found no pbias to probe. The fault is now a decimal slip in the divider (tests/cases/faults/divider_decimal.patch), under which trip_change_gap falls to 17.7 to 76.0 mV at the five corners; the full CI run was not repeated on that commit. Every unbuilt part is listed with its reason in signoff/pending. The CI run took 2,380 s of wall time on 8 cores and 18,400 s of CPU, and its longest whole-circuit run 445 s (doc/simulation_cost.rst).
 
-The crossings configuration, run on commit 9269378 with `signoff run crossings/ameread_crossings.toml --only spec -j 6` (the command of `make crossings` with six runs at a time), met all 17 of its items on the extracted core at the six crossings of the ranges. Its tightest point is the low-power trip's high end at ff_cold, 310.6 mV (doc/crossings.rst).
+The crossings configuration, run on commit df9e05a with `signoff run crossings/ameread_crossings.toml --only spec -j 6`, met all 28 of its items on the extracted core at the six crossings of the ranges. Its tightest point is the gap between the settings in force at sf_hot, 107.2 mV (doc/crossings.rst). `make trip-mismatch` (200 samples at ff_hot and fs_hot) puts the low-power trip's high end at 296.4 mV (doc/design_notes.rst).
 
 ## Running it
 
@@ -72,7 +78,8 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (/opt/pdk by default), ngspi
 
     make            # builds the views, then reads 12 bytes at the typical corner and prints the rows
     make test       # what CI runs: make check, then signoff run on each configuration in signoff/
-    make crossings  # outside CI: the trip, first-read and access benches at the crossings of the ranges
+    make crossings  # outside CI: the trip, first-read, trip_sense and access benches at the crossings of the ranges
+    make trip-mismatch  # outside CI: the trip bench with 200 samples at ff_hot and fs_hot
 
 `make check` runs the sequencer's testbench in Icarus and the known-answer cases of the measurement script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason and best figure.
 

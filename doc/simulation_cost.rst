@@ -238,51 +238,187 @@ parts at each corner start at once, so the load rose to about 33 processes
 on the 8 cores. Cutting the checkerboard at its cost and bounding the
 parallel parts are the next steps for CI's time. Longest finished run of each
 bench (one part for the checkerboard and the low-supply bench) and the CPU
-of all its runs, from the runs' logs:
+of all its runs at each corner, from the runs' logs (read_lp runs at tt with
+0.9 V at 0 and 70 C):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corners
+     - Corner
+     - Runs
      - Longest run (s)
      - All runs (s)
    * - read
-     - five
-     - 381 to 439
-     - 2,040
-   * - access
-     - five
-     - 106 to 125
-     - 562
-   * - current_fast, current_lp
      - tt
-     - 318, 445
-     - 763
+     - 1
+     - 404
+     - 404
+   * - read
+     - ss_cold
+     - 1
+     - 403
+     - 403
+   * - read
+     - ff_hot
+     - 1
+     - 413
+     - 413
+   * - read
+     - sf_cold
+     - 1
+     - 439
+     - 439
+   * - read
+     - fs_hot
+     - 1
+     - 381
+     - 381
+   * - access
+     - tt
+     - 1
+     - 106
+     - 106
+   * - access
+     - ss_cold
+     - 1
+     - 111
+     - 111
+   * - access
+     - ff_hot
+     - 1
+     - 112
+     - 112
+   * - access
+     - sf_cold
+     - 1
+     - 125
+     - 125
+   * - access
+     - fs_hot
+     - 1
+     - 110
+     - 110
+   * - current_fast
+     - tt
+     - 1
+     - 318
+     - 318
+   * - current_lp
+     - tt
+     - 1
+     - 445
+     - 445
    * - standby
      - ff_hot
+     - 1
      - 145
      - 145
-   * - checkerboard, six parts
-     - five
-     - 339 to 388 a part
-     - 8,953
-   * - read_lp, two parts
-     - tt at 0.9 V
-     - 163 a part
-     - 641
-   * - trip, 31 runs
-     - five
-     - 3.9 to 5.2
-     - 486
-   * - trip_first, 31 runs
-     - five
-     - 11.6 to 15.1
-     - 1,633
-   * - trip_sense, 31 runs
-     - five
-     - 22.1 to 34.5
-     - 3,155
+   * - checkerboard
+     - tt
+     - 1
+     - 364
+     - 1,780
+   * - checkerboard
+     - ss_cold
+     - 1
+     - 371
+     - 1,792
+   * - checkerboard
+     - ff_hot
+     - 1
+     - 365
+     - 1,792
+   * - checkerboard
+     - sf_cold
+     - 1
+     - 388
+     - 1,907
+   * - checkerboard
+     - fs_hot
+     - 1
+     - 339
+     - 1,682
+   * - read_lp
+     - tt
+     - 2
+     - 163
+     - 640
+   * - trip
+     - tt
+     - 30
+     - 5
+     - 107
+   * - trip
+     - ss_cold
+     - 30
+     - 5
+     - 100
+   * - trip
+     - ff_hot
+     - 30
+     - 4
+     - 86
+   * - trip
+     - sf_cold
+     - 30
+     - 5
+     - 98
+   * - trip
+     - fs_hot
+     - 30
+     - 4
+     - 95
+   * - trip_first
+     - tt
+     - 31
+     - 15
+     - 341
+   * - trip_first
+     - ss_cold
+     - 31
+     - 14
+     - 352
+   * - trip_first
+     - ff_hot
+     - 31
+     - 12
+     - 304
+   * - trip_first
+     - sf_cold
+     - 31
+     - 12
+     - 314
+   * - trip_first
+     - fs_hot
+     - 31
+     - 14
+     - 322
+   * - trip_sense
+     - tt
+     - 31
+     - 24
+     - 597
+   * - trip_sense
+     - ss_cold
+     - 31
+     - 34
+     - 806
+   * - trip_sense
+     - ff_hot
+     - 31
+     - 24
+     - 610
+   * - trip_sense
+     - sf_cold
+     - 31
+     - 23
+     - 623
+   * - trip_sense
+     - fs_hot
+     - 31
+     - 22
+     - 519
 
 The earlier CI run below is kept for comparison.
 

@@ -66,8 +66,8 @@ Plan review
      - The latch opens on SO held high, so every '1' on DOUT falls and rises
        again, 120 to 180 fC a read.
      - Eats the margin of current_fast and current_lp
-     - 180 fC is in the charge budget and the return to '0' is stated on the
-       DOUT port.
+     - 180 fC is in the charge budget. The return to '0' and the window in
+       which DOUT holds the byte are stated in the read cycle.
      - current benches. The model and the logic bench are not built yet.
    * - 7
      - A checkerboard read in fast mode only never reads the smallest '1'

@@ -11,6 +11,10 @@ The selected cells charge their bit lines, the inverters decide, and the
 latches stay transparent until A rises at the next rising edge. The sense
 window is about 35 ns in fast mode at 13.56 MHz and about 145 ns in
 low-power mode at 3.39 MHz, where the slow phase line also widens the gaps.
+The latches open on SO still at its reset level, so every DOUT bit returns
+to '0' when A falls and a '1' rises again at the access time. DOUT holds the
+byte from the access time until A next falls, so it is sampled at the rising
+clock edge that ends the read.
 A fall of RD raises A and then B and C at once, without a clock edge. RD
 also turns the inverters' footers off, so a read that RD ends is not a valid
 read, and DOUT holds a valid byte only after a read that completes.

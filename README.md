@@ -2,7 +2,7 @@
 
 ameread is the byte-wide EEPROM read path of a 13.56 MHz RFID tag IC in IHP SG13G2, on sg13_lv devices at 1.08 to 1.32 V and -25 to 85 C. It senses voltage by bidirectional conduction, as in "New design of sense amplifier for EEPROM memory" (Section "Voltage sense amplifiers"). A read drives the selected byte's source line to Vcc, an erased cell conducts backwards and charges its bit line toward min(Vcc - Vtms, VCG - Vtmc), and a programmed cell leaves its bit line at ground. A stacked inverter with a set trip point decides each bit and a static latch holds it, so there is no reference current and no floating sense node. The trip point is referenced to taps of VCG through a replica of the inverter, so the device threshold and the supply cancel to first order.
 
-The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down. While RD is high a read starts at every rising clock edge once RD has been high at two falling edges, so B falls two to three periods after RD rises, which the trip reference needs to settle. The edge that takes a new mode and the next one start no read, and DOUT holds the last byte meanwhile. A fall of RD ends a read at once, without a clock edge. doc/read_cycle.rst gives the cycle, the start rules and the order of its events.
+The fast mode reads a byte at every cycle of a 13.56 MHz clock and the low-power mode at 3.39 MHz, with a higher trip point and a narrower pull-down. MODE high selects the fast mode and MODE low the low-power mode. DOUT returns to '0' when A falls, shortly after the falling clock edge, and holds the byte from the access time until A next falls, so it is sampled at the rising clock edge that ends the read. While RD is high a read starts at every rising clock edge once RD has been high at two falling edges, so B falls two to three periods after RD rises, which the trip reference needs to settle. The edge that takes a new mode and the next one start no read, and DOUT holds the last byte meanwhile. A fall of RD ends a read at once, without a clock edge. doc/read_cycle.rst gives the cycle, the start rules and the order of its events.
 
 ```
  CLK RD RST_N ROW[3:0] COL MODE
@@ -48,6 +48,8 @@ The figures are from the CI run of `.ci/run` (`signoff run signoff/ameread.toml`
 | trip_spread_lp, sigma | at most 13.33 mV | 7.28 mV | fs_hot | 6.1 mV | met |
 | lp_low_supply, 8 low-power reads at 0.9 V, 0 and 70 C | at least 64 | 64 | tt | 0 | met (stretch) |
 | model_charge, logic_bench, logic_reset, flow rows | | | | | not built |
+
+Both current rows are measured on all-'1' bytes, with the row and column changing at every read and each DOUT loaded by a flop's D input and 10 fF of wire, on the benches' array model. In that model the select and floating-gate devices are W 0.3 um and L 0.13 um, the threshold is taken at 100 nA x W/L and Vds 0.1 V, each bit line carries 0.2 fF of wire a row, each source line 5 fF, and each word line and control gate 3.2 fF.
 
 The project adds its own rows on the read cycle (read bench), on the first read after RD rises or the mode changes (trip_first bench) and on the trip in force while a byte is sensed (trip_sense bench, from B falling until the byte's first output falls through mid-rail):
 

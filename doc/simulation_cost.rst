@@ -226,20 +226,41 @@ machine of its own. The longest run is read at ss_cold (358 s), and the
 longest bench under shared cores about 20 minutes of wall time, inside its
 45-minute limit. Stalls and other jobs on the machine come on top.
 
-CPU time of the CI run with trip_sense
---------------------------------------
+CPU time of the last CI run
+---------------------------
 
-The CI run of `.ci/run` on a clean clone of commit f0f0347, with the stated
-core, the fast-only replica units and the trip_sense bench, took 2,380 s of
-wall time on 8 cores with no other simulation on the machine, and 18,400 s
-of CPU in its spec check. That is over the 30-minute aim. The checkerboard
-is 8,950 s of it and trip_sense 3,150 s (155 runs of 17 to 35 s). Its six
-parts at each corner start at once, so the load rose to about 33 processes
-on the 8 cores. Cutting the checkerboard at its cost and bounding the
-parallel parts are the next steps for CI's time. Longest finished run of each
-bench (one part for the checkerboard and the low-supply bench) and the CPU
-of all its runs at each corner, from the runs' logs (read_lp runs at tt with
-0.9 V at 0 and 70 C):
+The CI run of `.ci/run` on a clean clone of commit a6ff263 (CI=true, an empty
+HOME, no other simulation on the machine) took 4,094 s of wall time on 8
+cores, 4,031 s of it in the spec check of the read path, and 31,900 s of CPU
+in that check. Its circuits, benches and configurations are those of commit
+f0f0347, whose CI run took 2,380 s of wall time and 18,400 s of CPU, and the
+two runs' spec tables hold the same figures. current_lp at tt took 6,487
+accepted timepoints and 26,009 iterations, both in CI and when it was run
+alone on the idle machine afterwards (`signoff sim signoff/ameread.toml
+current_lp --corner tt`). It took 668 s of CPU in CI and 607 s alone, against
+445 s in the CI run of f0f0347. Alone that is about 23 ms an iteration,
+against the 13 to 15 ms measured earlier on this page, so the machine ran
+slower that day. The cause was not traced. The short runs, which ran while
+the load stood at 20 to 33 processes on the 8 cores, grew most (trip_sense
+2.3 times, read 1.4 times).
+
+Both budgets are missed in this run. CI's wall time is more than twice the
+30-minute aim, and current_lp at tt took 607 s of one thread alone, 7 s over
+the 10 minutes of a whole-circuit run. The checkerboard is 14,150 s of the
+CPU and trip_sense 7,210 s. The time will be cut in this order:
+
+* The command benches start their parts at once (six checkerboard parts at
+  each corner), and the load rose past the cores while they ran. Their parts
+  will be queued so that no more processes run than there are cores.
+* The checkerboard's parts and current_lp will be cut at their rejected
+  steps and idle spans, judged by iterations rather than seconds. current_lp
+  at tt rejects 924 timepoints, and its first read waits two clock periods
+  after RD rises, about 650 timepoints in low-power mode.
+
+Longest finished run of each bench (one part for the checkerboard and the
+low-supply bench) and the CPU of all its runs at each corner, from the runs'
+logs (read_lp runs at tt with 0.9 V at 0 and 70 C), beside the same CPU in
+the CI run of f0f0347:
 
 .. list-table::
    :header-rows: 1
@@ -249,175 +270,210 @@ of all its runs at each corner, from the runs' logs (read_lp runs at tt with
      - Runs
      - Longest run (s)
      - All runs (s)
+     - All runs, commit f0f0347 (s)
    * - read
      - tt
      - 1
-     - 404
+     - 549
+     - 549
      - 404
    * - read
      - ss_cold
      - 1
-     - 403
+     - 564
+     - 564
      - 403
    * - read
      - ff_hot
      - 1
-     - 413
+     - 567
+     - 567
      - 413
    * - read
      - sf_cold
      - 1
-     - 439
+     - 603
+     - 604
      - 439
    * - read
      - fs_hot
      - 1
-     - 381
+     - 510
+     - 510
      - 381
    * - access
      - tt
      - 1
-     - 106
+     - 174
+     - 174
      - 106
    * - access
      - ss_cold
      - 1
-     - 111
+     - 174
+     - 174
      - 111
    * - access
      - ff_hot
      - 1
-     - 112
+     - 162
+     - 162
      - 112
    * - access
      - sf_cold
      - 1
-     - 125
+     - 170
+     - 170
      - 125
    * - access
      - fs_hot
      - 1
-     - 110
+     - 150
+     - 150
      - 110
    * - current_fast
      - tt
      - 1
-     - 318
+     - 415
+     - 415
      - 318
    * - current_lp
      - tt
      - 1
-     - 445
+     - 668
+     - 668
      - 445
    * - standby
      - ff_hot
      - 1
-     - 145
+     - 196
+     - 196
      - 145
    * - checkerboard
      - tt
      - 1
-     - 364
+     - 572
+     - 2,771
      - 1,780
    * - checkerboard
      - ss_cold
      - 1
-     - 371
+     - 580
+     - 2,831
      - 1,792
    * - checkerboard
      - ff_hot
      - 1
-     - 365
+     - 576
+     - 2,837
      - 1,792
    * - checkerboard
      - sf_cold
      - 1
-     - 388
+     - 611
+     - 3,029
      - 1,907
    * - checkerboard
      - fs_hot
      - 1
-     - 339
+     - 536
+     - 2,684
      - 1,682
    * - read_lp
      - tt
      - 2
-     - 163
+     - 266
+     - 1,052
      - 640
    * - trip
      - tt
      - 30
-     - 5
+     - 8
+     - 173
      - 107
    * - trip
      - ss_cold
      - 30
-     - 5
+     - 11
+     - 198
      - 100
    * - trip
      - ff_hot
      - 30
-     - 4
+     - 7
+     - 185
      - 86
    * - trip
      - sf_cold
      - 30
-     - 5
+     - 8
+     - 187
      - 98
    * - trip
      - fs_hot
      - 30
-     - 4
+     - 8
+     - 165
      - 95
    * - trip_first
      - tt
      - 31
-     - 15
+     - 27
+     - 731
      - 341
    * - trip_first
      - ss_cold
      - 31
-     - 14
+     - 32
+     - 775
      - 352
    * - trip_first
      - ff_hot
      - 31
-     - 12
+     - 30
+     - 702
      - 304
    * - trip_first
      - sf_cold
      - 31
-     - 12
+     - 32
+     - 700
      - 314
    * - trip_first
      - fs_hot
      - 31
-     - 14
+     - 30
+     - 734
      - 322
    * - trip_sense
      - tt
      - 31
-     - 24
+     - 53
+     - 1,456
      - 597
    * - trip_sense
      - ss_cold
      - 31
-     - 34
+     - 66
+     - 1,704
      - 806
    * - trip_sense
      - ff_hot
      - 31
-     - 24
+     - 59
+     - 1,439
      - 610
    * - trip_sense
      - sf_cold
      - 31
-     - 23
+     - 68
+     - 1,645
      - 623
    * - trip_sense
      - fs_hot
      - 31
-     - 22
+     - 43
+     - 970
      - 519
 
 The earlier CI run below is kept for comparison.

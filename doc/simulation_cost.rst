@@ -229,25 +229,25 @@ longest bench under shared cores about 20 minutes of wall time, inside its
 CPU time of the last CI run
 ---------------------------
 
-The CI run of `.ci/run` on a clean clone of commit a6ff263 (CI=true, an empty
-HOME, no other simulation on the machine) took 4,094 s of wall time on 8
-cores, 4,031 s of it in the spec check of the read path, and 31,900 s of CPU
-in that check. Its circuits, benches and configurations are those of commit
-f0f0347, whose CI run took 2,380 s of wall time and 18,400 s of CPU, and the
-two runs' spec tables hold the same figures. current_lp at tt took 6,487
-accepted timepoints and 26,009 iterations, both in CI and when it was run
-alone on the idle machine afterwards (`signoff sim signoff/ameread.toml
-current_lp --corner tt`). It took 668 s of CPU in CI and 607 s alone, against
-445 s in the CI run of f0f0347. Alone that is about 23 ms an iteration,
-against the 13 to 15 ms measured earlier on this page, so the machine ran
-slower that day. The cause was not traced. The short runs, which ran while
-the load stood at 20 to 33 processes on the 8 cores, grew most (trip_sense
-2.3 times, read 1.4 times).
+The CI run of `.ci/run` on a clean clone of commit 18ec20d (CI=true, an empty
+HOME, no other simulation on the machine) took 3,552 s of wall time on 8
+cores, 3,502 s of it in the spec check of the read path, and 27,750 s of CPU
+in that check. The run of commit a6ff263 before it took 4,094 s and 31,900 s.
+Both have the circuits, benches and configurations of commit f0f0347, whose
+CI run took 2,380 s of wall time and 18,400 s of CPU, and all three spec
+tables hold the same figures. current_lp at tt took 6,487 accepted
+timepoints and 26,009 iterations in each run, and 603 s of CPU in the run of
+18ec20d, 607 s when it was run alone on the idle machine (`signoff sim
+signoff/ameread.toml current_lp --corner tt`) and 445 s in the run of
+f0f0347. Alone that is about 23 ms an iteration, against the 13 to 15 ms
+measured earlier on this page, so the machine ran slower that day. The cause
+was not traced. The short runs, which ran while the load stood at 20 to 33
+processes on the 8 cores, grew most (trip_sense 1.9 times, read 1.2 times).
 
-Both budgets are missed in this run. CI's wall time is more than twice the
-30-minute aim, and current_lp at tt took 607 s of one thread alone, 7 s over
-the 10 minutes of a whole-circuit run. The checkerboard is 14,150 s of the
-CPU and trip_sense 7,210 s. The time will be cut in this order:
+Both budgets are missed. CI's wall time is about twice the 30-minute aim, and
+current_lp at tt took 603 s of one thread in CI and 607 s alone, over the
+10 minutes of a whole-circuit run. The checkerboard is 12,880 s of the CPU
+and trip_sense 5,910 s. The time will be cut in this order:
 
 * The command benches start their parts at once (six checkerboard parts at
   each corner), and the load rose past the cores while they ran. Their parts
@@ -258,9 +258,9 @@ CPU and trip_sense 7,210 s. The time will be cut in this order:
   after RD rises, about 650 timepoints in low-power mode.
 
 Longest finished run of each bench (one part for the checkerboard and the
-low-supply bench) and the CPU of all its runs at each corner, from the runs'
-logs (read_lp runs at tt with 0.9 V at 0 and 70 C), beside the same CPU in
-the CI run of f0f0347:
+low-supply bench) and the CPU of all its runs at each corner in the run of
+18ec20d, from the runs' logs (read_lp runs at tt with 0.9 V at 0 and 70 C),
+beside the same CPU in the run of f0f0347:
 
 .. list-table::
    :header-rows: 1
@@ -274,206 +274,206 @@ the CI run of f0f0347:
    * - read
      - tt
      - 1
-     - 549
-     - 549
+     - 488
+     - 488
      - 404
    * - read
      - ss_cold
      - 1
-     - 564
-     - 564
+     - 483
+     - 483
      - 403
    * - read
      - ff_hot
      - 1
-     - 567
-     - 567
+     - 471
+     - 471
      - 413
    * - read
      - sf_cold
      - 1
-     - 603
-     - 604
+     - 511
+     - 511
      - 439
    * - read
      - fs_hot
      - 1
-     - 510
-     - 510
+     - 435
+     - 435
      - 381
    * - access
      - tt
      - 1
-     - 174
-     - 174
+     - 130
+     - 130
      - 106
    * - access
      - ss_cold
      - 1
-     - 174
-     - 174
+     - 132
+     - 132
      - 111
    * - access
      - ff_hot
      - 1
-     - 162
-     - 162
+     - 128
+     - 128
      - 112
    * - access
      - sf_cold
      - 1
-     - 170
-     - 170
+     - 144
+     - 144
      - 125
    * - access
      - fs_hot
      - 1
-     - 150
-     - 150
+     - 123
+     - 123
      - 110
    * - current_fast
      - tt
      - 1
-     - 415
-     - 415
+     - 359
+     - 359
      - 318
    * - current_lp
      - tt
      - 1
-     - 668
-     - 668
+     - 603
+     - 603
      - 445
    * - standby
      - ff_hot
      - 1
-     - 196
-     - 196
+     - 161
+     - 160
      - 145
    * - checkerboard
      - tt
      - 1
-     - 572
-     - 2,771
+     - 527
+     - 2,553
      - 1,780
    * - checkerboard
      - ss_cold
      - 1
-     - 580
-     - 2,831
+     - 530
+     - 2,552
      - 1,792
    * - checkerboard
      - ff_hot
      - 1
-     - 576
-     - 2,837
+     - 531
+     - 2,579
      - 1,792
    * - checkerboard
      - sf_cold
      - 1
-     - 611
-     - 3,029
+     - 572
+     - 2,767
      - 1,907
    * - checkerboard
      - fs_hot
      - 1
-     - 536
-     - 2,684
+     - 494
+     - 2,429
      - 1,682
    * - read_lp
      - tt
      - 2
-     - 266
-     - 1,052
+     - 249
+     - 989
      - 640
    * - trip
      - tt
      - 30
-     - 8
-     - 173
+     - 7
+     - 153
      - 107
    * - trip
      - ss_cold
      - 30
-     - 11
-     - 198
+     - 7
+     - 167
      - 100
    * - trip
      - ff_hot
      - 30
-     - 7
-     - 185
+     - 6
+     - 135
      - 86
    * - trip
      - sf_cold
      - 30
      - 8
-     - 187
+     - 167
      - 98
    * - trip
      - fs_hot
      - 30
-     - 8
-     - 165
+     - 7
+     - 164
      - 95
    * - trip_first
      - tt
      - 31
-     - 27
-     - 731
+     - 24
+     - 642
      - 341
    * - trip_first
      - ss_cold
      - 31
-     - 32
-     - 775
+     - 25
+     - 643
      - 352
    * - trip_first
      - ff_hot
      - 31
-     - 30
-     - 702
+     - 21
+     - 538
      - 304
    * - trip_first
      - sf_cold
      - 31
-     - 32
-     - 700
+     - 24
+     - 635
      - 314
    * - trip_first
      - fs_hot
      - 31
-     - 30
-     - 734
+     - 22
+     - 563
      - 322
    * - trip_sense
      - tt
      - 31
      - 53
-     - 1,456
+     - 1,237
      - 597
    * - trip_sense
      - ss_cold
      - 31
-     - 66
-     - 1,704
+     - 54
+     - 1,307
      - 806
    * - trip_sense
      - ff_hot
      - 31
-     - 59
-     - 1,439
+     - 42
+     - 1,094
      - 610
    * - trip_sense
      - sf_cold
      - 31
-     - 68
-     - 1,645
+     - 55
+     - 1,340
      - 623
    * - trip_sense
      - fs_hot
      - 31
-     - 43
-     - 970
+     - 37
+     - 930
      - 519
 
 The earlier CI run below is kept for comparison.

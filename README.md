@@ -70,7 +70,7 @@ The project adds its own rows on the read cycle (read bench), on the first read 
 | trip_sense_gap_settled, trip_sense_gap_second | at least 100 mV | 105.1 mV | ff_hot | met |
 | pbias_quiet, pbias from its rest while a byte is sensed | at most 15 mV | 12.1 mV | ff_hot | met |
 
-ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. Its area is 10,630 um2. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider. In that CI run the read path's configuration ended SIGNOFF FAIL on its planted circuit fault alone: the fault of that commit changed a gate in the schematic, which the stated layout does not follow, so its runs found no pbias to probe. The fault is now a decimal slip in the divider (tests/cases/faults/divider_decimal.patch), under which trip_change_gap falls to 17.7 to 76.0 mV at the five corners. The CI run of `.ci/run` on a clean clone of commit a6ff263, on the same circuits, caught that fault, and its spec table holds the same figures as the run of f0f0347. Every unbuilt part is listed with its reason in signoff/pending. The CI run of f0f0347 took 2,380 s of wall time on 8 cores and 18,400 s of CPU, and that of a6ff263 4,094 s and 31,900 s on a machine that ran slower that day. Both are over the 30-minute aim. The longest whole-circuit run, current_lp at tt, took 607 s of one thread when it was repeated alone after the second run, over the 10-minute budget. doc/simulation_cost.rst gives every bench's CPU and how both times will be cut.
+ameread_core passes its own configuration (signoff/ameread_core.toml): no DRC violation, LVS match, capacitance-only extraction and its planted layout fault caught. Its area is 10,630 um2. I(VCG) stands beside I(VCC): 7.96 uA in fast mode and 7.90 uA in low-power mode at tt, most of it the trip reference's divider. In that CI run the read path's configuration ended SIGNOFF FAIL on its planted circuit fault alone: the fault of that commit changed a gate in the schematic, which the stated layout does not follow, so its runs found no pbias to probe. The fault is now a decimal slip in the divider (tests/cases/faults/divider_decimal.patch), under which trip_change_gap falls to 17.7 to 76.0 mV at the five corners. The CI run of `.ci/run` on a clean clone of commit a6ff263, on the same circuits, caught that fault, and its spec table holds the same figures as the run of f0f0347. Every unbuilt part is listed with its reason in signoff/pending. The CI run of f0f0347 took 2,380 s of wall time on 8 cores and 18,400 s of CPU. The runs of a6ff263 and 18ec20d took 4,094 s and 3,552 s (31,900 s and 27,750 s of CPU), on a machine that ran slower that day. All three are over the 30-minute aim. The longest whole-circuit run, current_lp at tt, took 603 s of one thread in the run of 18ec20d and 607 s when it was repeated alone, over the 10-minute budget. doc/simulation_cost.rst gives every bench's CPU and how both times will be cut.
 
 The crossings configuration, run on commit df9e05a with `signoff run crossings/ameread_crossings.toml --only spec -j 6`, met all 28 of its items on the extracted core at the six crossings of the ranges. Its tightest point is the gap between the settings in force at sf_hot, 107.2 mV (doc/crossings.rst). `make trip-mismatch` (200 samples at ff_hot and fs_hot) puts the low-power trip's high end at 296.4 mV (doc/design_notes.rst).
 

@@ -236,10 +236,10 @@ in that check. The run of commit a6ff263 before it took 4,094 s and 31,900 s.
 Both have the circuits, benches and configurations of commit f0f0347, whose
 CI run took 2,380 s of wall time and 18,400 s of CPU, and all three spec
 tables hold the same figures. current_lp at tt took 6,487 accepted
-timepoints and 26,009 iterations in each run, and 603 s of CPU in the run of
-18ec20d, 607 s when it was run alone on the idle machine (`signoff sim
-signoff/ameread.toml current_lp --corner tt`) and 445 s in the run of
-f0f0347. Alone that is about 23 ms an iteration, against the 13 to 15 ms
+timepoints and 26,009 iterations in the runs of a6ff263 and 18ec20d and when
+it was run alone on the idle machine (`signoff sim signoff/ameread.toml
+current_lp --corner tt`). It took 603 s of CPU in the run of 18ec20d and
+607 s alone, against 445 s in the run of f0f0347. Alone that is about 23 ms an iteration, against the 13 to 15 ms
 measured earlier on this page, so the machine ran slower that day. The cause
 was not traced. The short runs, which ran while the load stood at 20 to 33
 processes on the 8 cores, grew most (trip_sense 1.9 times, read 1.2 times).
